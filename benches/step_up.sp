@@ -1,0 +1,3 @@
+* sesvat step_up: control step from 0.1 to 1.0 V
+.param vc_from=0.1 vc_to=1.0
+.include step.spice

@@ -1,0 +1,139 @@
+Design review
+=============
+
+The plan was reviewed twice before circuit work, by reading and hand
+arithmetic only. Each finding below is a failing case worked through the
+plan, with its severity, the change it led to, and the testbench or run of
+``signoff/sesvat.toml`` that shows whether it is fixed. Figures measured on
+the first-cut schematic are in the README's results table and in
+``signoff/pending`` where a row is still missed.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 18
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 1
+     - The matching replica's input resistance moves only 0.15 to 0.21
+       times as fast as R2, so an OTA_mat offset of 0.5 mV on a 10 mV
+       replica level moves attenuation by 0.75 dB sigma at Vc = 0.55 V.
+     - serious
+     - Replica level raised to 25 mV (I_m = 62.5 uA into K R_a = 400 ohm,
+       K = 8), OTA_mat input devices sized for about 0.25 mV sigma,
+       resistor and I_m copies budgeted with the same leverage.
+     - ``mismatch`` (30 samples at every corner)
+   * - 2
+     - At Vc = 1.0 V the matching loop factor is 0.002 to 0.003, so a
+       100 MHz OTA leaves 0.3 to 0.8 dB of error 1 us after a step up.
+     - serious
+     - The higher replica level of case 1 and OTA_mat near 250 MHz,
+       sized apart from OTA_lin.
+     - ``step_up`` at every corner
+   * - 3
+     - One compensation of OTA_lin cannot give 55 degrees at Vc = 1.0 V
+       (rep node pole near 100 MHz with N = 4) and settle within 1 us at
+       Vc = 0.1 V (loop factor 0.0025).
+     - serious
+     - N = 2, OTA_lin above 130 MHz at the low end, its tail current
+       scheduled from Vc about 2 to 1.
+     - ``loop_lin`` at Vc = 0.1, 0.55, 1.0 V and ``step_down``, every
+       corner
+   * - 4
+     - A fixed centring offset is right only at Vc = 1.0 V and
+       over-corrects R1 by 5.5 to 7 % in mid-range.
+     - serious
+     - The V-to-I sinks I_off = d_ref/R_x through R_off, so the offset is
+       (R_off/R_x) d_ref at every Vc.
+     - ``sparam`` (law from 0.19 to 0.91 V in 0.08 V steps)
+   * - 5
+     - The matching replica's bridge and shunt slices are not centred, so
+       R2 is 9 to 11 % high at Vc = 1.0 V and 5 to 7 % low at 0.1 V.
+     - serious
+     - Each replica device's gate sits n times its own mean channel
+       potential above the RF device it copies: a tap on R_off for the
+       bridge slice, a fixed I R offset on R_soff for the shunt.
+     - ``sparam`` (``att_vc100_db``, ``att_vc010_db``, ``law_err_db``)
+   * - 6
+     - A bench reference that follows the corner's sheet but not the
+       arms' temperature coefficient costs 0.24 dB at ss, 85 C,
+       Vc = 1.0 V.
+     - serious
+     - Every testbench makes ibias as the transceiver does: 1.2 V over a
+       kit res_generic_po at the same corner and temperature, copied into
+       the pin.
+     - every testbench (``benches/fixture.spice``); ``sparam`` at
+       ss_cold and ss_hot
+   * - 7
+     - The bridge was sized for 22.5 ohm at ss, 85 C, which leaves the
+       25 mV replica drop at 0.39 to 0.44 of the overdrive at ff, -40 C,
+       Vc = 1.0 V.
+     - serious
+     - Bridge sized for 26 ohm (high poly) at ss, 1.7 V, 85 C with at most
+       1.0 V of overdrive, the shunt likewise.
+     - ``devices`` at every corner, row ``replica_triode``
+   * - 8
+     - The 3.5 dB row at Vc = 0.1 V has 0.27 dB of room, 250 uV at the
+       OTA_lin input, and a 70 dB OTA uses most of it.
+     - serious
+     - OTA_lin at least 80 dB over a 0.5 to 1.5 V output, I_rep
+       cascoded.
+     - ``sparam`` (``att_vc010_db``), ``loop_lin`` (``ota_gain_db``)
+   * - 9
+     - Replica slices scaled by width fall into other model bins.
+     - minor
+     - Slices are whole fingers at the RF devices' finger width.
+     - the core schematic; LVS of the drawn core later
+   * - 10
+     - Smaller mismatch terms were low (bridge threshold sigma, overdrive
+       at Vc = 0.55 V, OTA_lin offset with its load).
+     - minor
+     - Carried into the mismatch budget (0.36 dB).
+     - ``mismatch``
+   * - 11
+     - OTA_lin's offset on the 2.5 mV drop at Vc = 0.1 V spreads
+       attenuation by about 0.5 dB sigma where the 3.5 dB row has
+       0.27 dB of room.
+     - minor (yield)
+     - None in the circuit. The datasheet gives the spread at 0.1 V.
+     - ``mismatch`` (``att_vc010_db``, unlocked)
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 18
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 12
+     - The V-to-I is a third feedback amplifier. Its output device is a
+       follower into R_x with a feedback factor up to about 0.4, so an
+       amplifier compensated for a small loop factor can cross over near
+       100 MHz with no margin, and no testbench opened that loop.
+     - serious
+     - The V-to-I reuses OTA_lin, which is compensated for feedback
+       factors up to one, and a ``loop_vti`` testbench opens it at
+       Vc = 0.1, 0.55 and 1.0 V with the real output device, R_x and
+       R_off in place.
+     - ``loop_vti``, row ``pm_vti`` (55 degrees) at every corner
+   * - 13
+     - The 25 mV drop must stay under a third of the bridge overdrive at
+       Vc = 1.0 V, ff, -40 C (75 mV), while the same width must reach
+       26 ohm at ss, 85 C, Vc = 0.1 V within 1.0 V of overdrive. The
+       ratio of the two overdrives is larger than one width allows.
+     - serious
+     - Known fix: a bridge in two parallel segments, the second with a
+       lower gate so that it turns off near Vc = 1.0 V, with matching
+       replica slices. The first cut keeps one segment.
+     - ``devices`` (``drop_ratio``), row ``replica_triode``

@@ -1,0 +1,1 @@
+"""Figures extracted from ngspice runs of the sesvat testbenches."""

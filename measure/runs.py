@@ -1,0 +1,167 @@
+"""Figures of the sesvat testbenches, each from the files one run writes."""
+
+import numpy as np
+
+from . import loopgain, rf, tone, waveform
+from .wrdata import MeasureError, read_blocks, vector
+
+RF_FREQUENCY = 1e9
+WINDOW = 20e-9  # 20 periods of the 1 GHz tone
+
+
+def _att_at(block, start, stop):
+    time = vector(block, "time")
+    out = tone.amplitude(time, vector(block, "v(rf_out)"), RF_FREQUENCY, start, stop)
+    source = tone.amplitude(time, vector(block, "v(src)"), RF_FREQUENCY, start, stop)
+    if out <= 0.0 or source <= 0.0:
+        raise MeasureError(f"no 1 GHz tone from {start:.4g} to {stop:.4g} s")
+    return float(rf.attenuation_db(out, source))
+
+
+def _single(path):
+    blocks = read_blocks(path)
+    if len(blocks) != 1:
+        raise MeasureError(f"{path} holds {len(blocks)} runs, one expected")
+    return blocks[0]
+
+
+def main(path):
+    """Worst distance from the law at the end of every control plateau."""
+    block = _single(path)
+    levels = waveform.plateaus(vector(block, "time"), vector(block, "v(vc_dac)"))
+    figures, worst = {}, 0.0
+    for start, stop, level in levels:
+        if stop - start < 2 * WINDOW:
+            raise MeasureError(f"the plateau at {level:.3f} V is too short to read")
+        att = _att_at(block, stop - WINDOW, stop)
+        error = abs(att - float(rf.law_db(level)))
+        figures[f"att_vc{round(level * 100):03d}_db"] = att
+        worst = max(worst, error)
+    figures["att_err_db"] = worst
+    return figures
+
+
+def settle(path, delay=1e-6):
+    """Distance of the attenuation from its final value, delay after the control step."""
+    block = _single(path)
+    time = vector(block, "time")
+    start = waveform.step_time(time, vector(block, "v(vc_dac)"))
+    if time[-1] < start + delay + 4 * WINDOW:
+        raise MeasureError("the run ends too soon after the step to give a final value")
+    before = _att_at(block, start - WINDOW, start)
+    after = _att_at(block, start + delay - WINDOW, start + delay)
+    final = _att_at(block, time[-1] - WINDOW, time[-1])
+    if abs(final - before) < 1.0:
+        raise MeasureError(f"the attenuation moved only {abs(final - before):.3f} dB over the step")
+    return {"att_before_db": before, "att_after_db": after, "att_final_db": final,
+            "settle_db": abs(after - final)}
+
+
+def iip3(path, tone_dbm=-15.0, low=995e6, high=1005e6, window=200e-9):
+    """Two-tone IIP3 from the last window of the run, the worse of the two sides."""
+    block = _single(path)
+    time, out = vector(block, "time"), vector(block, "v(rf_out)")
+    spacing = high - low
+    lower_product, upper_product = low - spacing, high + spacing
+    amplitudes = np.abs(tone.phasors(time, out, [lower_product, low, high, upper_product], time[-1] - window, time[-1]))
+    if np.any(amplitudes <= 0.0):
+        raise MeasureError("a tone or product has no amplitude")
+    sides = [tone_dbm + float(rf.db(amplitudes[1] / amplitudes[0])) / 2.0,
+             tone_dbm + float(rf.db(amplitudes[2] / amplitudes[3])) / 2.0]
+    return {"iip3_low_dbm": sides[0], "iip3_high_dbm": sides[1], "iip3_dbm": min(sides)}
+
+
+def power(path, window=100e-9):
+    """Worst supply power over the control plateaus, from the end of each."""
+    block = _single(path)
+    time = vector(block, "time")
+    drawn = -vector(block, "v(vdd)") * vector(block, "i(vvdd)")
+    figures, worst = {}, None
+    for start, stop, level in waveform.plateaus(time, vector(block, "v(vc_dac)")):
+        inside = (time >= stop - window) & (time <= stop)
+        if stop - start < 2 * window or np.count_nonzero(inside) < 2:
+            raise MeasureError(f"the plateau at {level:.3f} V is too short to read")
+        mean = float(np.trapezoid(drawn[inside], time[inside]) / (time[inside][-1] - time[inside][0]))
+        figures[f"power_vc{round(level * 100):03d}_mw"] = mean * 1e3
+        worst = mean if worst is None else max(worst, mean)
+    figures["power_mw"] = worst * 1e3
+    return figures
+
+
+def _att_1ghz(block):
+    frequency = np.real(vector(block, "frequency"))
+    if not frequency[0] <= RF_FREQUENCY <= frequency[-1]:
+        raise MeasureError("the sweep does not reach 1 GHz")
+    att = rf.attenuation_db(vector(block, "v(rf_out)"), vector(block, "v(src)"))
+    return float(np.interp(np.log(RF_FREQUENCY), np.log(frequency), att))
+
+
+def _control(block):
+    levels = np.real(vector(block, "vc_set"))
+    if np.ptp(levels) > 0:
+        raise MeasureError("one sweep holds more than one control setting")
+    return round(float(levels[0]), 6)
+
+
+LAW_POINTS = [round(0.19 + 0.08 * k, 2) for k in range(10)]
+S11_POINTS = [round(0.10 + 0.05 * k, 2) for k in range(19)]
+
+
+def sparam(path):
+    """Attenuation at 1 GHz, its distance from the law, and the worst S11, over the control sweep."""
+    sweeps = {}
+    for block in read_blocks(path):
+        sweeps[_control(block)] = block
+    missing = [level for level in sorted(set(LAW_POINTS + S11_POINTS)) if level not in sweeps]
+    if missing:
+        raise MeasureError(f"no sweep at Vc = {', '.join(f'{level:.2f}' for level in missing)} V")
+
+    att = {level: _att_1ghz(block) for level, block in sweeps.items()}
+    law_error = max(abs(att[level] - float(rf.law_db(level))) for level in LAW_POINTS)
+
+    def worst_s11(top):
+        worst = -np.inf
+        for level in S11_POINTS:
+            block = sweeps[level]
+            frequency = np.real(vector(block, "frequency"))
+            band = (frequency >= 50e6 * (1 - 1e-9)) & (frequency <= top * (1 + 1e-9))
+            if frequency[0] > 50e6 * (1 + 1e-9) or frequency[-1] < top * (1 - 1e-9):
+                raise MeasureError(f"the sweep does not cover 50 MHz to {top / 1e9:g} GHz")
+            reflection = rf.db(rf.s11(vector(block, "v(rf_in)")[band], vector(block, "v(src)")[band]))
+            worst = max(worst, float(np.max(reflection)))
+        return worst
+
+    return {"att_vc010_db": att[0.1], "att_vc055_db": att[0.55], "att_vc100_db": att[1.0],
+            "law_err_db": law_error, "s11_db": worst_s11(2e9), "s11_3g_db": worst_s11(3e9)}
+
+
+def mismatch(path):
+    """Attenuation at 1 GHz at Vc = 0.55 V (the row) and at 0.1 V (for the datasheet)."""
+    sweeps = {_control(block): block for block in read_blocks(path)}
+    for level in (0.55, 0.1):
+        if level not in sweeps:
+            raise MeasureError(f"no sweep at Vc = {level} V")
+    return {"att_db": _att_1ghz(sweeps[0.55]), "att_vc010_db": _att_1ghz(sweeps[0.1])}
+
+
+def loop(voltage_path, current_path):
+    """Worst phase margin over the control settings, and the amplifier's lowest DC gain."""
+    voltage_runs, current_runs = read_blocks(voltage_path), read_blocks(current_path)
+    if len(voltage_runs) != len(current_runs):
+        raise MeasureError(f"{len(voltage_runs)} voltage and {len(current_runs)} current injections")
+    figures, margins, gains = {}, [], []
+    for voltage, current in zip(voltage_runs, current_runs):
+        level = _control(voltage)
+        if _control(current) != level:
+            raise MeasureError("the two injections were run at different control settings")
+        frequency = np.real(vector(voltage, "frequency"))
+        gain = loopgain.tian(vector(voltage, "drive"), vector(voltage, "load"), vector(current, "probe"))
+        margin, crossover = loopgain.phase_margin(frequency, gain)
+        amplifier = abs(vector(voltage, "drive")[0] / (vector(voltage, "inp")[0] - vector(voltage, "inn")[0]))
+        tag = f"vc{round(level * 100):03d}"
+        figures[f"pm_{tag}_deg"], figures[f"fc_{tag}_hz"] = margin, crossover
+        margins.append(margin)
+        gains.append(float(rf.db(amplifier)))
+    figures["pm_deg"] = min(margins)
+    figures["ota_gain_db"] = min(gains)
+    return figures

@@ -1,0 +1,36 @@
+"""Amplitude of known tones in a sampled waveform."""
+
+import numpy as np
+
+from .wrdata import MeasureError
+
+
+def phasors(time, signal, frequencies, start, stop):
+    """Complex amplitudes of the given tones over [start, stop), by least squares.
+
+    A constant term is fitted too, so an offset does not leak into the tones.
+    The window should hold a whole number of periods of every tone's spacing.
+    """
+    time, signal = np.asarray(time, dtype=float), np.asarray(signal, dtype=float)
+    inside = (time >= start - 1e-15) & (time < stop - 1e-15)
+    count = int(np.count_nonzero(inside))
+    if stop <= start or count < 4 * len(frequencies) + 2:
+        raise MeasureError(f"too few samples ({count}) from {start:.4g} s to {stop:.4g} s")
+    if time[0] > start + 1e-15 or time[-1] < stop - 1e-15:
+        raise MeasureError(f"the waveform from {time[0]:.4g} s to {time[-1]:.4g} s does not cover {start:.4g} to {stop:.4g} s")
+
+    t, y = time[inside], signal[inside]
+    fastest = max(frequencies)
+    if np.max(np.diff(t)) > 0.25 / fastest:
+        raise MeasureError(f"sampling step {np.max(np.diff(t)):.3g} s is too coarse for {fastest:.4g} Hz")
+    columns = [np.ones_like(t)]
+    for frequency in frequencies:
+        angle = 2.0 * np.pi * frequency * t
+        columns += [np.cos(angle), np.sin(angle)]
+    solution, *_ = np.linalg.lstsq(np.column_stack(columns), y, rcond=None)
+    return np.array([complex(solution[1 + 2 * k], -solution[2 + 2 * k]) for k in range(len(frequencies))])
+
+
+def amplitude(time, signal, frequency, start, stop):
+    """Peak amplitude of one tone over [start, stop]."""
+    return float(abs(phasors(time, signal, [frequency], start, stop)[0]))

@@ -1,0 +1,25 @@
+* sesvat top level
+
+.subckt sesvat vdd vss en vc ibias rf_in rf_out
+xloops vdd vss en vc ibias rf_in rf_out g_lin g_lin g_mat g_mat g_vti g_vti sesvat_loops
+.ends sesvat
+
+* Every amplifier output is a pair of ports here (driver side, load side),
+* so that the stability testbenches can open one loop with the others closed.
+.subckt sesvat_loops vdd vss en vc ibias rf_in rf_out lin_out g_lin mat_out g_mat vti_out g_vti
+
+* CONTROL AND BIAS
+xctrl vdd vss en vc en_i en_b d_ref vx g_vti g_br g_sh sesvat_ctrl
+xbias vdd vss en_i en_b ibias vc rep mrep mref ib_lin ib_mat ib_vti g_sh sesvat_bias
+
+* LOOP AMPLIFIERS
+xlin vdd vss en_i en_b ib_lin rep d_ref lin_out sesvat_ota_lin
+xmat vdd vss en_i en_b ib_mat mrep mref mat_out sesvat_ota_mat
+* The V-to-I drives a source follower into R_x, so its amplifier is the
+* linearity OTA, which is compensated for feedback factors up to one.
+xvti vdd vss en_i en_b ib_vti d_ref vx vti_out sesvat_ota_lin
+
+* RF PATH AND REPLICAS
+xcore rf_in rf_out vss g_lin g_br g_mat g_sh rep mrep mref sesvat_core
+
+.ends sesvat_loops
