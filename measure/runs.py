@@ -41,20 +41,33 @@ def main(path):
     return figures
 
 
+FINAL_SPAN = 0.5e-6  # the final value must hold still over this span
+FINAL_DRIFT_DB = 0.05
+
+
 def settle(path, delay=1e-6):
-    """Distance of the attenuation from its final value, delay after the control step."""
+    """Distance of the attenuation from its final value, delay after the control step.
+
+    The final value is read at the end of the run, and the run must be long
+    enough for it to hold within FINAL_DRIFT_DB over the last FINAL_SPAN;
+    otherwise a slow tail would pass for settled.
+    """
     block = _single(path)
     time = vector(block, "time")
     start = waveform.step_time(time, vector(block, "v(vc_dac)"))
-    if time[-1] < start + delay + 4 * WINDOW:
+    if time[-1] < start + delay + FINAL_SPAN + WINDOW:
         raise MeasureError("the run ends too soon after the step to give a final value")
     before = _att_at(block, start - WINDOW, start)
     after = _att_at(block, start + delay - WINDOW, start + delay)
     final = _att_at(block, time[-1] - WINDOW, time[-1])
+    earlier = _att_at(block, time[-1] - FINAL_SPAN - WINDOW, time[-1] - FINAL_SPAN)
     if abs(final - before) < 1.0:
         raise MeasureError(f"the attenuation moved only {abs(final - before):.3f} dB over the step")
+    if abs(final - earlier) > FINAL_DRIFT_DB:
+        raise MeasureError(f"no final value: the attenuation still moves {abs(final - earlier):.3f} dB "
+                           f"over the last {FINAL_SPAN * 1e6:g} us")
     return {"att_before_db": before, "att_after_db": after, "att_final_db": final,
-            "settle_db": abs(after - final)}
+            "drift_db": abs(final - earlier), "settle_db": abs(after - final)}
 
 
 def iip3(path, tone_dbm=-15.0, low=995e6, high=1005e6, window=200e-9):

@@ -139,7 +139,7 @@ def _step_run(tmp_path, first, last, error_at_1us):
             return first
         return last + (first - last) * np.exp(-(t - step) / tau)
 
-    return _tone_run(tmp_path, "step.txt", [0.1, 1.0], [step], att, 3.2e-6)
+    return _tone_run(tmp_path, "step.txt", [0.1, 1.0], [step], att, 4.1e-6)
 
 
 def test_settle_known_error_both_directions(tmp_path):
@@ -147,6 +147,11 @@ def test_settle_known_error_both_directions(tmp_path):
     assert up["settle_db"] == pytest.approx(0.15, abs=0.01)
     down = runs.settle(_step_run(tmp_path, 14.8, 3.2, 0.4))
     assert down["settle_db"] == pytest.approx(0.4, abs=0.02)
+
+
+def test_settle_still_moving_at_the_end_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        runs.settle(_step_run(tmp_path, 3.2, 14.8, 5.0))
 
 
 def test_settle_without_step_fails(tmp_path):
