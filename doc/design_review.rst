@@ -1,8 +1,9 @@
 Design review
 =============
 
-The plan was reviewed twice before circuit work, by reading and hand
-arithmetic only. Each finding below is a failing case worked through the
+The plan was reviewed twice before circuit work, and the changes that the
+first transistor-level cut made to it once more, each time by reading and
+hand arithmetic only. Each finding below is a failing case worked through the
 plan, with its severity, the change it led to, and the testbench or run of
 ``signoff/sesvat.toml`` that shows whether it is fixed. Figures measured on
 the first-cut schematic are in the README's results table and in
@@ -133,7 +134,64 @@ Second review
        26 ohm at ss, 85 C, Vc = 0.1 V within 1.0 V of overdrive. The
        ratio of the two overdrives is larger than one width allows.
      - serious
-     - Known fix: a bridge in two parallel segments, the second with a
-       lower gate so that it turns off near Vc = 1.0 V, with matching
-       replica slices. The first cut keeps one segment.
-     - ``devices`` (``drop_ratio``), row ``replica_triode``
+     - The bridge is two parallel segments. The second segment's gate sits
+       lower by I_off times R_shift, so it turns off towards Vc = 1.0 V and
+       the first alone sets R1 there. Replica halves and slices take the
+       same taps.
+     - ``devices`` (``drop_ratio``), row ``replica_triode``, every corner
+
+Third review
+------------
+
+The first transistor-level cut changed the plan in six places: OTA_mat's
+bias scheduled opposite to OTA_lin's, the V-to-I amplifier and its
+compensation, a capacitor on d_ref, a wider single bridge, shorter PMOS
+mirrors for start-up, and a larger OTA_mat compensation capacitor. They were
+reviewed in the same way, by reading and hand arithmetic only, before the
+bridge was split.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 18
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 14
+     - With one wide bridge the linearity replica runs at a drop ratio of
+       0.77 to 0.92 at -40 C, Vc = 1.0 V, so the loop factor is near 0.8
+       rather than 0.45, and OTA_lin's nulling resistor no longer keeps
+       the high-frequency loop gain under one.
+     - serious
+     - The two-segment bridge of case 13 brings the ratio to 0.21 to 0.30
+       and the loop factor with it. The simulated margin at ff_cold went
+       from 59 to 69 degrees.
+     - ``loop_lin`` at every corner, Vc = 0.1, 0.55 and 1.0 V
+   * - 15
+     - No single-segment bridge width can meet the drop ratio, so the row
+       cannot be recorded as out of reach while a two-segment trial meets
+       it.
+     - serious
+     - Same as case 13, built before the core is drawn because the slices
+       change its common-centroid pattern.
+     - ``devices``, row ``replica_triode``
+   * - 16
+     - Every en rise repeats the bias start-up. The NMOS mirror gate (about
+       3450 um^2 on 10 uA) and the I_rep mirror gate (1200 um^2 on
+       5.6 uA) charge in turn, so start-up at ss, -40 C could exceed the
+       3 us that ``main`` allows before its first reading.
+     - minor
+     - None in the circuit yet. ``main`` reads the start-up at every
+       corner, so a late start shows as a law error at Vc = 0.19 V.
+     - ``main`` at every corner
+   * - 17
+     - OTA_mat's bias at Vc = 0.1 V is formed by subtracting three times
+       the schedule current from 20 uA. That branch costs about 30 uW where
+       the power row has about 10 uW of room at tt, and it makes the
+       low-end bias three times as sensitive to mirror error.
+     - minor
+     - None yet. The row is met at tt. Building OTA_mat's rising part from
+       the schedule pair's other branch would recover the 30 uW.
+     - ``power`` at tt, ``loop_mat`` at every corner

@@ -26,141 +26,190 @@ C {sky130_fd_pr/res_generic_po.sym} 40 -120 0 0 {name=R_b W=5 L=5.13 model=res_g
 C {devices/lab_pin.sym} 40 -150 0 1 {name=l3 lab=mid}
 C {devices/lab_pin.sym} 40 -90 0 1 {name=l4 lab=rf_out}
 T {50 ohm arm, same unit as R_a} 70 -80 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 320 -300 0 0 {name=M_br L=0.15 W=52 nf=8 mult=1 ad=7.54 pd=54.32 as=9.425 ps=67.9 nrd=0.0026923 nrs=0.0026923 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 320 -300 0 0 {name=M_bra L=0.15 W=26 nf=8 mult=1 ad=3.77 pd=28.32 as=4.7125 ps=35.4 nrd=0.0053846 nrs=0.0053846 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 340 -330 0 1 {name=l5 lab=rf_in}
-C {devices/lab_pin.sym} 300 -300 0 0 {name=l6 lab=gate_br}
+C {devices/lab_pin.sym} 300 -300 0 0 {name=l6 lab=gate_bra}
 C {devices/lab_pin.sym} 340 -270 0 1 {name=l7 lab=rf_out}
 C {devices/lab_pin.sym} 340 -300 0 1 {name=l8 lab=vss}
-T {8 x 6.5 um: R1 at Vc = 0.1 V below
-1.45 V of gate at every corner} 380 -260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 320 -120 0 0 {name=R_gbr W=0.35 L=109 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 320 -150 0 1 {name=l9 lab=g_br}
-C {devices/lab_pin.sym} 320 -90 0 1 {name=l10 lab=gate_br}
+T {8 x 3.25 um, segment A: carries R1
+alone near Vc = 1 V, so its drop
+stays under a third of its
+overdrive} 380 -260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 320 -120 0 0 {name=R_gbra W=0.35 L=109 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 320 -150 0 1 {name=l9 lab=tapa}
+C {devices/lab_pin.sym} 320 -90 0 1 {name=l10 lab=gate_bra}
 C {devices/lab_pin.sym} 300 -120 0 0 {name=l11 lab=vss}
-T {110 k: gate follows RF, 7 ns feed} 350 -80 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 640 -300 0 0 {name=M_sh L=0.15 W=104 nf=16 mult=1 ad=15.08 pd=108.64 as=16.965 ps=122.22 nrd=0.0013462 nrs=0.0013462 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 660 -330 0 1 {name=l12 lab=mid}
-C {devices/lab_pin.sym} 620 -300 0 0 {name=l13 lab=gate_sh}
-C {devices/lab_pin.sym} 660 -270 0 1 {name=l14 lab=vss}
-C {devices/lab_pin.sym} 660 -300 0 1 {name=l15 lab=vss}
-T {16 x 6.5 um: R2 at Vc = 1 V below
+T {110 k: gate follows RF, 4 ns feed} 350 -80 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 320 100 0 0 {name=M_brb L=0.15 W=26 nf=8 mult=1 ad=3.77 pd=28.32 as=4.7125 ps=35.4 nrd=0.0053846 nrs=0.0053846 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 340 70 0 1 {name=l12 lab=rf_in}
+C {devices/lab_pin.sym} 300 100 0 0 {name=l13 lab=gate_brb}
+C {devices/lab_pin.sym} 340 130 0 1 {name=l14 lab=rf_out}
+C {devices/lab_pin.sym} 340 100 0 1 {name=l15 lab=vss}
+T {8 x 3.25 um, segment B: gate I_off
+x R_shift lower, off near Vc = 1 V} 380 140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 320 280 0 0 {name=R_gbrb W=0.35 L=109 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 320 250 0 1 {name=l16 lab=g_br}
+C {devices/lab_pin.sym} 320 310 0 1 {name=l17 lab=gate_brb}
+C {devices/lab_pin.sym} 300 280 0 0 {name=l18 lab=vss}
+T {110 k: gate follows RF, 4 ns feed} 350 320 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 640 -300 0 0 {name=M_sh L=0.15 W=104 nf=32 mult=1 ad=15.08 pd=113.28 as=16.0225 ps=120.36 nrd=0.0013462 nrs=0.0013462 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 660 -330 0 1 {name=l19 lab=mid}
+C {devices/lab_pin.sym} 620 -300 0 0 {name=l20 lab=gate_sh}
+C {devices/lab_pin.sym} 660 -270 0 1 {name=l21 lab=vss}
+C {devices/lab_pin.sym} 660 -300 0 1 {name=l22 lab=vss}
+T {32 x 3.25 um: R2 at Vc = 1 V below
 1.46 V of gate at every corner} 700 -260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 640 -120 0 0 {name=R_gsh W=0.35 L=109 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 640 -150 0 1 {name=l16 lab=g_sh}
-C {devices/lab_pin.sym} 640 -90 0 1 {name=l17 lab=gate_sh}
-C {devices/lab_pin.sym} 620 -120 0 0 {name=l18 lab=vss}
+C {devices/lab_pin.sym} 640 -150 0 1 {name=l23 lab=g_sh}
+C {devices/lab_pin.sym} 640 -90 0 1 {name=l24 lab=gate_sh}
+C {devices/lab_pin.sym} 620 -120 0 0 {name=l25 lab=vss}
 T {110 k: gate follows RF, 13 ns feed} 670 -80 0 0 0.2 0.2 {}
 T {LINEARITY REPLICA} 1000 -480 0 0 0.5 0.5 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1040 -300 0 0 {name=M_lin L=0.15 W=26 nf=4 mult=1 ad=3.77 pd=27.16 as=5.655 ps=40.74 nrd=0.0053846 nrs=0.0053846 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1060 -330 0 1 {name=l19 lab=rep}
-C {devices/lab_pin.sym} 1020 -300 0 0 {name=l20 lab=g_lin}
-C {devices/lab_pin.sym} 1060 -270 0 1 {name=l21 lab=vss}
-C {devices/lab_pin.sym} 1060 -300 0 1 {name=l22 lab=vss}
-T {4 x 6.5 um, half of M_br (N = 2)} 1100 -260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1040 -300 0 0 {name=M_lina L=0.15 W=13 nf=4 mult=1 ad=1.885 pd=14.16 as=2.8275 ps=21.24 nrd=0.010769 nrs=0.010769 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1060 -330 0 1 {name=l26 lab=rep}
+C {devices/lab_pin.sym} 1020 -300 0 0 {name=l27 lab=g_lin}
+C {devices/lab_pin.sym} 1060 -270 0 1 {name=l28 lab=vss}
+C {devices/lab_pin.sym} 1060 -300 0 1 {name=l29 lab=vss}
+T {4 x 3.25 um, A / 2} 1100 -260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1340 -300 0 0 {name=M_linb L=0.15 W=13 nf=4 mult=1 ad=1.885 pd=14.16 as=2.8275 ps=21.24 nrd=0.010769 nrs=0.010769 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1360 -330 0 1 {name=l30 lab=rep}
+C {devices/lab_pin.sym} 1320 -300 0 0 {name=l31 lab=tapb}
+C {devices/lab_pin.sym} 1360 -270 0 1 {name=l32 lab=vss}
+C {devices/lab_pin.sym} 1360 -300 0 1 {name=l33 lab=vss}
+T {4 x 3.25 um, B / 2, gate on the B
+tap} 1400 -260 0 0 0.2 0.2 {}
 T {CENTRING} 1000 -180 0 0 0.5 0.5 {}
-C {sky130_fd_pr/res_high_po.sym} 1040 -60 0 0 {name=R_off W=1.41 L=36 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1040 -90 0 1 {name=l23 lab=g_lin}
-C {devices/lab_pin.sym} 1040 -30 0 1 {name=l24 lab=g_br}
-C {devices/lab_pin.sym} 1020 -60 0 0 {name=l25 lab=vss}
-T {8.5 k, 0.43 R_x at the same width:
-least law error over corners} 1070 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1040 -60 0 0 {name=R_offa W=1.41 L=36 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1040 -90 0 1 {name=l34 lab=g_lin}
+C {devices/lab_pin.sym} 1040 -30 0 1 {name=l35 lab=tapa}
+C {devices/lab_pin.sym} 1020 -60 0 0 {name=l36 lab=vss}
+T {8.5 k, 0.43 R_x: centring of A} 1070 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1040 80 0 0 {name=R_shift W=0.35 L=131 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1040 50 0 1 {name=l37 lab=tapa}
+C {devices/lab_pin.sym} 1040 110 0 1 {name=l38 lab=tapb}
+C {devices/lab_pin.sym} 1020 80 0 0 {name=l39 lab=vss}
+T {120 k: B sits 150 mV below A at Vc
+= 1 V} 1070 120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1040 220 0 0 {name=R_offb W=1.41 L=36 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1040 190 0 1 {name=l40 lab=tapb}
+C {devices/lab_pin.sym} 1040 250 0 1 {name=l41 lab=g_br}
+C {devices/lab_pin.sym} 1020 220 0 0 {name=l42 lab=vss}
+T {8.5 k, 0.43 R_x: centring of B} 1070 260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1300 -60 0 0 {name=R_soff W=1.41 L=48 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1300 -90 0 1 {name=l26 lab=g_mat}
-C {devices/lab_pin.sym} 1300 -30 0 1 {name=l27 lab=g_sh}
-C {devices/lab_pin.sym} 1280 -60 0 0 {name=l28 lab=vss}
+C {devices/lab_pin.sym} 1300 -90 0 1 {name=l43 lab=g_mat}
+C {devices/lab_pin.sym} 1300 -30 0 1 {name=l44 lab=g_sh}
+C {devices/lab_pin.sym} 1280 -60 0 0 {name=l45 lab=vss}
 T {11.3 k, 23 mV at 2 uA: also makes
 up for the low gate of M_mbr} 1330 -20 0 0 0.2 0.2 {}
 T {MATCHING REPLICA} 1700 -480 0 0 0.5 0.5 {}
 C {sky130_fd_pr/res_generic_po.sym} 1740 -300 0 0 {name=R_ma W=5 L=41.04 model=res_generic_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1740 -330 0 1 {name=l29 lab=mrep}
-C {devices/lab_pin.sym} 1740 -270 0 1 {name=l30 lab=mmid}
+C {devices/lab_pin.sym} 1740 -330 0 1 {name=l46 lab=mrep}
+C {devices/lab_pin.sym} 1740 -270 0 1 {name=l47 lab=mmid}
 T {8 arm lengths, same width: K x R_a} 1770 -260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_generic_po.sym} 1740 -120 0 0 {name=R_mb W=5 L=41.04 model=res_generic_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1740 -150 0 1 {name=l31 lab=mmid}
-C {devices/lab_pin.sym} 1740 -90 0 1 {name=l32 lab=mout}
+C {devices/lab_pin.sym} 1740 -150 0 1 {name=l48 lab=mmid}
+C {devices/lab_pin.sym} 1740 -90 0 1 {name=l49 lab=mout}
 T {K x R_b} 1770 -80 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_generic_po.sym} 1740 60 0 0 {name=R_mt W=5 L=41.04 model=res_generic_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1740 30 0 1 {name=l33 lab=mout}
-C {devices/lab_pin.sym} 1740 90 0 1 {name=l34 lab=vss}
+C {devices/lab_pin.sym} 1740 30 0 1 {name=l50 lab=mout}
+C {devices/lab_pin.sym} 1740 90 0 1 {name=l51 lab=vss}
 T {termination, K x 50 ohm} 1770 100 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_generic_po.sym} 1740 240 0 0 {name=R_ref W=5 L=41.04 model=res_generic_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1740 210 0 1 {name=l35 lab=mref}
-C {devices/lab_pin.sym} 1740 270 0 1 {name=l36 lab=vss}
+C {devices/lab_pin.sym} 1740 210 0 1 {name=l52 lab=mref}
+C {devices/lab_pin.sym} 1740 270 0 1 {name=l53 lab=vss}
 T {reference, K x 50 ohm, in the
 arms' array} 1770 280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2020 -300 0 0 {name=M_mbr L=0.15 W=6.5 nf=1 mult=1 ad=1.885 pd=13.58 as=1.885 ps=13.58 nrd=0.021538 nrs=0.021538 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2040 -330 0 1 {name=l37 lab=mrep}
-C {devices/lab_pin.sym} 2000 -300 0 0 {name=l38 lab=g_lin}
-C {devices/lab_pin.sym} 2040 -270 0 1 {name=l39 lab=mout}
-C {devices/lab_pin.sym} 2040 -300 0 1 {name=l40 lab=vss}
-T {1 x 6.5 um, M_br / K. Top of
-R_off, since its channel sits
-above M_lin's} 2080 -260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2020 -120 0 0 {name=M_msh L=0.15 W=13 nf=2 mult=1 ad=1.885 pd=13.58 as=3.77 ps=27.16 nrd=0.010769 nrs=0.010769 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2040 -150 0 1 {name=l41 lab=mmid}
-C {devices/lab_pin.sym} 2000 -120 0 0 {name=l42 lab=g_mat}
-C {devices/lab_pin.sym} 2040 -90 0 1 {name=l43 lab=vss}
-C {devices/lab_pin.sym} 2040 -120 0 1 {name=l44 lab=vss}
-T {2 x 6.5 um, M_sh / K} 2080 -80 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2020 100 0 0 {name=M_mbrb L=0.15 W=3.25 nf=1 mult=1 ad=0.9425 pd=7.08 as=0.9425 ps=7.08 nrd=0.043077 nrs=0.043077 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2040 70 0 1 {name=l54 lab=mrep}
+C {devices/lab_pin.sym} 2000 100 0 0 {name=l55 lab=tapb}
+C {devices/lab_pin.sym} 2040 130 0 1 {name=l56 lab=mout}
+C {devices/lab_pin.sym} 2040 100 0 1 {name=l57 lab=vss}
+T {1 x 3.25 um, B / K, gate on the B
+tap} 2080 140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2020 -300 0 0 {name=M_mbr L=0.15 W=3.25 nf=1 mult=1 ad=0.9425 pd=7.08 as=0.9425 ps=7.08 nrd=0.043077 nrs=0.043077 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2040 -330 0 1 {name=l58 lab=mrep}
+C {devices/lab_pin.sym} 2000 -300 0 0 {name=l59 lab=g_lin}
+C {devices/lab_pin.sym} 2040 -270 0 1 {name=l60 lab=mout}
+C {devices/lab_pin.sym} 2040 -300 0 1 {name=l61 lab=vss}
+T {1 x 3.25 um, A / K at the top of
+R_off} 2080 -260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2020 -120 0 0 {name=M_msh L=0.15 W=13 nf=4 mult=1 ad=1.885 pd=14.16 as=2.8275 ps=21.24 nrd=0.010769 nrs=0.010769 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2040 -150 0 1 {name=l62 lab=mmid}
+C {devices/lab_pin.sym} 2000 -120 0 0 {name=l63 lab=g_mat}
+C {devices/lab_pin.sym} 2040 -90 0 1 {name=l64 lab=vss}
+C {devices/lab_pin.sym} 2040 -120 0 1 {name=l65 lab=vss}
+T {4 x 3.25 um, M_sh / K} 2080 -80 0 0 0.2 0.2 {}
 T {WIRE LOADS} 0 420 0 0 0.5 0.5 {}
 C {devices/capa.sym} 40 560 0 0 {name=cwire_in m=1 value=35f}
-C {devices/lab_pin.sym} 40 530 0 1 {name=l45 lab=rf_in}
-C {devices/lab_pin.sym} 40 590 0 1 {name=l46 lab=vss}
+C {devices/lab_pin.sym} 40 530 0 1 {name=l66 lab=rf_in}
+C {devices/lab_pin.sym} 40 590 0 1 {name=l67 lab=vss}
 T {port wire and arm poly,
 60 fF with M_br} 65 600 0 0 0.18 0.18 {}
 C {devices/capa.sym} 300 560 0 0 {name=cwire_out m=1 value=35f}
-C {devices/lab_pin.sym} 300 530 0 1 {name=l47 lab=rf_out}
-C {devices/lab_pin.sym} 300 590 0 1 {name=l48 lab=vss}
+C {devices/lab_pin.sym} 300 530 0 1 {name=l68 lab=rf_out}
+C {devices/lab_pin.sym} 300 590 0 1 {name=l69 lab=vss}
 T {port wire and arm poly,
 60 fF with M_br} 325 600 0 0 0.18 0.18 {}
 C {devices/capa.sym} 560 560 0 0 {name=cwire_mid m=1 value=95f}
-C {devices/lab_pin.sym} 560 530 0 1 {name=l49 lab=mid}
-C {devices/lab_pin.sym} 560 590 0 1 {name=l50 lab=vss}
+C {devices/lab_pin.sym} 560 530 0 1 {name=l70 lab=mid}
+C {devices/lab_pin.sym} 560 590 0 1 {name=l71 lab=vss}
 T {150 fF with M_sh and the
 arms} 585 600 0 0 0.18 0.18 {}
 C {devices/capa.sym} 820 560 0 0 {name=cwire_gbr m=1 value=15f}
-C {devices/lab_pin.sym} 820 530 0 1 {name=l51 lab=g_br}
-C {devices/lab_pin.sym} 820 590 0 1 {name=l52 lab=vss}
+C {devices/lab_pin.sym} 820 530 0 1 {name=l72 lab=g_br}
+C {devices/lab_pin.sym} 820 590 0 1 {name=l73 lab=vss}
 T {port wire, R_gbr and
 R_off poly} 845 600 0 0 0.18 0.18 {}
 C {devices/capa.sym} 1080 560 0 0 {name=cwire_gsh m=1 value=18f}
-C {devices/lab_pin.sym} 1080 530 0 1 {name=l53 lab=g_sh}
-C {devices/lab_pin.sym} 1080 590 0 1 {name=l54 lab=vss}
+C {devices/lab_pin.sym} 1080 530 0 1 {name=l74 lab=g_sh}
+C {devices/lab_pin.sym} 1080 590 0 1 {name=l75 lab=vss}
 T {port wire, R_gsh and
 R_soff poly} 1105 600 0 0 0.18 0.18 {}
-C {devices/capa.sym} 1340 560 0 0 {name=cwire_gate_br m=1 value=12f}
-C {devices/lab_pin.sym} 1340 530 0 1 {name=l55 lab=gate_br}
-C {devices/lab_pin.sym} 1340 590 0 1 {name=l56 lab=vss}
+C {devices/capa.sym} 1340 560 0 0 {name=cwire_gate_bra m=1 value=12f}
+C {devices/lab_pin.sym} 1340 530 0 1 {name=l76 lab=gate_bra}
+C {devices/lab_pin.sym} 1340 590 0 1 {name=l77 lab=vss}
 T {half of R_gbr poly} 1365 600 0 0 0.18 0.18 {}
-C {devices/capa.sym} 1600 560 0 0 {name=cwire_gate_sh m=1 value=12f}
-C {devices/lab_pin.sym} 1600 530 0 1 {name=l57 lab=gate_sh}
-C {devices/lab_pin.sym} 1600 590 0 1 {name=l58 lab=vss}
-T {half of R_gsh poly} 1625 600 0 0 0.18 0.18 {}
-C {devices/capa.sym} 40 760 0 0 {name=cwire_glin m=1 value=10f}
-C {devices/lab_pin.sym} 40 730 0 1 {name=l59 lab=g_lin}
-C {devices/lab_pin.sym} 40 790 0 1 {name=l60 lab=vss}
-T {port wire, R_off poly} 65 800 0 0 0.18 0.18 {}
-C {devices/capa.sym} 300 760 0 0 {name=cwire_gmat m=1 value=10f}
-C {devices/lab_pin.sym} 300 730 0 1 {name=l61 lab=g_mat}
-C {devices/lab_pin.sym} 300 790 0 1 {name=l62 lab=vss}
-T {port wire, R_soff poly} 325 800 0 0 0.18 0.18 {}
-C {devices/capa.sym} 560 760 0 0 {name=cwire_rep m=1 value=5f}
-C {devices/lab_pin.sym} 560 730 0 1 {name=l63 lab=rep}
-C {devices/lab_pin.sym} 560 790 0 1 {name=l64 lab=vss}
-T {short wire} 585 800 0 0 0.18 0.18 {}
-C {devices/capa.sym} 820 760 0 0 {name=cwire_mrep m=1 value=16f}
-C {devices/lab_pin.sym} 820 730 0 1 {name=l65 lab=mrep}
-C {devices/lab_pin.sym} 820 790 0 1 {name=l66 lab=vss}
-T {half of R_ma poly} 845 800 0 0 0.18 0.18 {}
-C {devices/capa.sym} 1080 760 0 0 {name=cwire_mmid m=1 value=30f}
-C {devices/lab_pin.sym} 1080 730 0 1 {name=l67 lab=mmid}
-C {devices/lab_pin.sym} 1080 790 0 1 {name=l68 lab=vss}
-T {halves of R_ma, R_mb} 1105 800 0 0 0.18 0.18 {}
-C {devices/capa.sym} 1340 760 0 0 {name=cwire_mout m=1 value=30f}
-C {devices/lab_pin.sym} 1340 730 0 1 {name=l69 lab=mout}
-C {devices/lab_pin.sym} 1340 790 0 1 {name=l70 lab=vss}
-T {halves of R_mb, R_mt} 1365 800 0 0 0.18 0.18 {}
-C {devices/capa.sym} 1600 760 0 0 {name=cwire_mref m=1 value=15f}
-C {devices/lab_pin.sym} 1600 730 0 1 {name=l71 lab=mref}
-C {devices/lab_pin.sym} 1600 790 0 1 {name=l72 lab=vss}
-T {half of R_ref poly} 1625 800 0 0 0.18 0.18 {}
+C {devices/capa.sym} 1600 560 0 0 {name=cwire_gate_brb m=1 value=12f}
+C {devices/lab_pin.sym} 1600 530 0 1 {name=l78 lab=gate_brb}
+C {devices/lab_pin.sym} 1600 590 0 1 {name=l79 lab=vss}
+T {half of R_gbr poly} 1625 600 0 0 0.18 0.18 {}
+C {devices/capa.sym} 40 760 0 0 {name=cwire_tapa m=1 value=5f}
+C {devices/lab_pin.sym} 40 730 0 1 {name=l80 lab=tapa}
+C {devices/lab_pin.sym} 40 790 0 1 {name=l81 lab=vss}
+T {tap} 65 800 0 0 0.18 0.18 {}
+C {devices/capa.sym} 300 760 0 0 {name=cwire_tapb m=1 value=5f}
+C {devices/lab_pin.sym} 300 730 0 1 {name=l82 lab=tapb}
+C {devices/lab_pin.sym} 300 790 0 1 {name=l83 lab=vss}
+T {tap} 325 800 0 0 0.18 0.18 {}
+C {devices/capa.sym} 560 760 0 0 {name=cwire_gate_sh m=1 value=12f}
+C {devices/lab_pin.sym} 560 730 0 1 {name=l84 lab=gate_sh}
+C {devices/lab_pin.sym} 560 790 0 1 {name=l85 lab=vss}
+T {half of R_gsh poly} 585 800 0 0 0.18 0.18 {}
+C {devices/capa.sym} 820 760 0 0 {name=cwire_glin m=1 value=10f}
+C {devices/lab_pin.sym} 820 730 0 1 {name=l86 lab=g_lin}
+C {devices/lab_pin.sym} 820 790 0 1 {name=l87 lab=vss}
+T {port wire, R_off poly} 845 800 0 0 0.18 0.18 {}
+C {devices/capa.sym} 1080 760 0 0 {name=cwire_gmat m=1 value=10f}
+C {devices/lab_pin.sym} 1080 730 0 1 {name=l88 lab=g_mat}
+C {devices/lab_pin.sym} 1080 790 0 1 {name=l89 lab=vss}
+T {port wire, R_soff poly} 1105 800 0 0 0.18 0.18 {}
+C {devices/capa.sym} 1340 760 0 0 {name=cwire_rep m=1 value=5f}
+C {devices/lab_pin.sym} 1340 730 0 1 {name=l90 lab=rep}
+C {devices/lab_pin.sym} 1340 790 0 1 {name=l91 lab=vss}
+T {short wire} 1365 800 0 0 0.18 0.18 {}
+C {devices/capa.sym} 1600 760 0 0 {name=cwire_mrep m=1 value=16f}
+C {devices/lab_pin.sym} 1600 730 0 1 {name=l92 lab=mrep}
+C {devices/lab_pin.sym} 1600 790 0 1 {name=l93 lab=vss}
+T {half of R_ma poly} 1625 800 0 0 0.18 0.18 {}
+C {devices/capa.sym} 40 960 0 0 {name=cwire_mmid m=1 value=30f}
+C {devices/lab_pin.sym} 40 930 0 1 {name=l94 lab=mmid}
+C {devices/lab_pin.sym} 40 990 0 1 {name=l95 lab=vss}
+T {halves of R_ma, R_mb} 65 1000 0 0 0.18 0.18 {}
+C {devices/capa.sym} 300 960 0 0 {name=cwire_mout m=1 value=30f}
+C {devices/lab_pin.sym} 300 930 0 1 {name=l96 lab=mout}
+C {devices/lab_pin.sym} 300 990 0 1 {name=l97 lab=vss}
+T {halves of R_mb, R_mt} 325 1000 0 0 0.18 0.18 {}
+C {devices/capa.sym} 560 960 0 0 {name=cwire_mref m=1 value=15f}
+C {devices/lab_pin.sym} 560 930 0 1 {name=l98 lab=mref}
+C {devices/lab_pin.sym} 560 990 0 1 {name=l99 lab=vss}
+T {half of R_ref poly} 585 1000 0 0 0.18 0.18 {}

@@ -7,9 +7,12 @@ input and output stay matched to 50 ohm from 50 MHz to 2 GHz, so the driver's
 load does not move while power is stepped.
 
 The RF path is a MOS bridged-T: two 50 ohm res_generic_po arms, an
-nfet_01v8 bridge device from input to output and an nfet_01v8 shunt device
-from the arms' midpoint to ground, both gates fed through 109 kohm res_high_po
-so that they follow the RF swing. Two feedback loops set the gates from DC
+nfet_01v8 bridge from input to output and an nfet_01v8 shunt device from the
+arms' midpoint to ground, every gate fed through about 110 kohm of
+res_high_po so that it follows the RF swing. The bridge is two parallel
+segments. The second one's gate sits lower by an amount that grows with Vc,
+so at full attenuation the first segment alone sets R1 with enough overdrive
+to keep its replica in deep triode. Two feedback loops set the gates from DC
 replicas. The linearity loop forces the drop of a half-size replica of the
 bridge to Vc/40 at a current copied from ibias, which makes the bridge
 resistance R1 = 225 ohm per volt and lets it track the arms' sheet
@@ -22,18 +25,19 @@ that does not.
 ## Block diagram
 
 ```
-   vc ──► ctrl ── d_ref = Vc/40 ───────► OTA_lin (−) ──► g_lin ──┬── R_off ──► g_br ──► R_gbr ──► bridge gate
-   en ──► ctrl ── en_i, en_b, mute clamps      ▲ (+)              │             ▲
-          d_ref ──► V-to-I (OTA_lin copy, M_vti, R_x) ───────────┼── I_off ────┘
-                                              rep ◄── linearity replica (gate g_lin)
- ibias ──► bias ── I_rep, 2 × I_m, OTA biases scheduled from vc, I_soff
+   vc ──► ctrl ── d_ref = Vc/40 ──► OTA_lin (−) ──► g_lin ── R_offa ── tap_a ── R_shift ── tap_b ── R_offb ── g_br
+   en ──► ctrl ── en_i, en_b, mute clamps  ▲ (+)     │                   │                  │                  │
+                                          rep ◄── replica A half    segment A gate    replica B half    segment B gate,
+                                                                                                         I_off sink
+   d_ref ──► V-to-I (OTA_lin copy, M_vti, R_x) ── I_off = d_ref/R_x
+   ibias ──► bias ── I_rep, 2 × I_m, OTA biases scheduled from vc, I_soff
 
-          mref ──► OTA_mat (−) ──► g_mat ──┬── R_soff ──► g_sh ──► R_gsh ──► shunt gate
-                        ▲ (+)              │
-                       mrep ◄── matching replica bridged-T, K = 8
+   mref ──► OTA_mat (−) ──► g_mat ── R_soff ── g_sh ── shunt gate (I_soff sink)
+                 ▲ (+)
+                mrep ◄── matching replica bridged-T, K = 8 (slices gated from g_lin, tap_b, g_mat)
 
    rf_in ──┬── R_a 50 ──┬── R_b 50 ──┬── rf_out
-           └──── bridge M_br ────────┘
+           └── bridge segments A, B ─┘
                         └── shunt M_sh ── vss
 ```
 
@@ -55,7 +59,7 @@ The top level is `.subckt sesvat vdd vss en vc ibias rf_in rf_out` in
 
 | cell | file | contents |
 |---|---|---|
-| sesvat_core | `xschem/sesvat_core.sch` | arms, bridge (8 × 6.5/0.15 um), shunt (16 × 6.5/0.15 um), gate feeds, linearity replica (N = 2), matching replica (K = 8), R_off, R_soff |
+| sesvat_core | `xschem/sesvat_core.sch` | arms, bridge in two segments (8 × 3.25/0.15 um each), shunt (32 × 3.25/0.15 um), gate feeds, linearity replica (N = 2), matching replica (K = 8), centring chain R_offa, R_shift, R_offb, and R_soff |
 | sesvat_ota_lin | `xschem/sesvat_ota_lin.sch` | two-stage Miller OTA, PMOS input, 0.81 pF with nulling resistor; used for the linearity loop and the V-to-I |
 | sesvat_ota_mat | `xschem/sesvat_ota_mat.sch` | two-stage Miller OTA, 1500 um² input devices for offset, 0.75 pF |
 | sesvat_bias | `xschem/sesvat_bias.sch` | ibias diode, cascoded I_rep and I_m mirrors, OTA biases scheduled from vc, power-down |

@@ -19,3 +19,7 @@ Note that ff_hot, not ss_hot, is the hardest corner for gate drive. Low poly
 asks for only 20.6 ohm there, and hot mobility gains little from the fast
 process at high gate voltage. The `devices` bench reads 1.44 V on the bridge
 gate at ff_hot (1.9 V supply) and 1.29 V at ss_hot (1.7 V supply).
+
+The bridge was later split into two segments of 8 fingers of 3.25 um and the
+shunt redrawn as 32 fingers of 3.25 um, for the replica drop ratio (see that
+note). The total widths are unchanged.

@@ -1,28 +1,26 @@
 # Core: linearity replica drop ratio at Vc = 1.0 V
 
 The specification wants the replica drop (25 mV at Vc = 1.0 V) below a third
-of the bridge overdrive at every corner. With one 52 um bridge it is not met.
-The width is set by gate drive at Vc = 0.1 V at ff_hot and ss_hot, and at
-Vc = 1.0 V the same device then runs 25 to 60 mV above its extrapolated
-threshold. Fast cold silicon and low poly make it worst.
+of the bridge overdrive at every corner. With one 52 um bridge it was not
+met: the `devices` testbench read 0.58 at tt and 0.41 (ff_hot) to 0.92
+(ff_cold) over the corners. The width is set by gate drive at Vc = 0.1 V,
+and at Vc = 1.0 V the same device then runs only 25 to 60 mV above its
+extrapolated threshold. No single width can serve both ends, because the
+channel must conduct about eleven times more at 0.1 V than at 1.0 V within
+0.8 V of overdrive.
 
-The known fix is a two-segment bridge. Segment A carries R1 alone near full
-attenuation. Segment B is in parallel with a gate lower by I_off·R_shift, which
-grows with Vc, so it conducts at low attenuation and is off near Vc = 1.0 V.
-Both replicas take halves and eighths of each segment at the matching taps.
-A trial with A and B at 8 fingers of 3.25 um each, R_shift = 120 kohm and a
-32 finger shunt meets the ratio at every corner with the same law error.
+The bridge is now two parallel segments of 8 fingers of 3.25 um each.
+Segment A takes its gate from a tap on the centring chain just below g_lin.
+Segment B's gate sits a further I_off times 120 kohm (R_shift) lower, which
+grows with Vc, so B conducts at low attenuation and is nearly off at
+Vc = 1.0 V, where A alone sets R1 with more overdrive. The linearity replica
+is half of each segment and the matching replica's bridge slice one finger of
+each, each gated from the same tap as the segment it copies. The shunt went
+to 32 fingers of 3.25 um so that every device sits in one model bin.
 
-| corner | drop ratio, one segment | drop ratio, two segments | IIP3 at Vc = 1.0 V, one / two |
-|---|---|---|---|
-| tt | 0.58 | 0.24 | 5.8 / 7.6 dBm |
-| ss_cold | 0.77 | 0.30 | 4.2 / 7.5 dBm |
-| ss_hot | 0.51 | 0.23 | 4.3 / 6.6 dBm |
-| ff_cold | 0.92 | 0.26 | 5.1 / 9.4 dBm |
-| ff_hot | 0.41 | 0.21 | 6.6 / 7.8 dBm |
-
-The drop ratios are from the `devices` bench, and IIP3 is from a two-tone
-development testbench with ideal loops. The two-segment version puts about
-130 kohm between g_lin and the gate of the B half of the linearity replica,
-so that gate lags g_lin above roughly 60 MHz. The linearity loop's phase
-margin must be checked before it is adopted.
+`devices` now reads 0.24 at tt, 0.30 at ss_cold, 0.23 at ss_hot, 0.26 at
+ff_cold and 0.21 at ff_hot (schematic, `signoff sim` runs of this design).
+The linearity loop's factor at Vc = 1.0 V falls with the ratio, and
+`loop_lin` at ff_cold rose from 59 to 69 degrees. R_shift puts 130 kohm
+between g_lin and the gate of the B half of the replica, a pole near 50 MHz
+that `loop_lin` covers at Vc = 0.55 V, where both segments conduct.
