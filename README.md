@@ -51,8 +51,8 @@ The top level is `.subckt sesvat vdd vss en vc ibias rf_in rf_out` in
 | vdd | supply | 1.7 to 1.9 V | |
 | vss | ground | 0 V | also the substrate |
 | en | input | 0 or vdd | high: working; low: muted (bridge off, shunt on) and powered down |
-| vc | input | 0.1 to 1.0 V | draws at most 3 uA at 1.0 V |
-| ibias | input | 10 uA sunk at nominal sheet | a bandgap voltage over a res_generic_po, so it tracks the arms; the pin sits near 0.9 V |
+| vc | input | 0.1 to 1.0 V | loads a 400 kohm divider, so it draws about 2.5 uA at 1.0 V |
+| ibias | input | 10 uA sunk at nominal sheet | a bandgap voltage over a res_generic_po, so it tracks the arms; the source needs compliance to about 1 V, because the mirror cascode gates hang on the pin |
 | rf_in, rf_out | RF | 50 ohm, DC at 0 V | DC-coupled |
 
 ## Cells
@@ -72,7 +72,46 @@ and their fixes are in `doc/notes/`, and the review of the plan is in
 
 ## Results
 
-RESULTS_TABLE
+All figures below come from one `signoff run signoff/sesvat.toml` of
+commit 1bceb1c on a clean clone (the CI script), on the schematic with
+estimated wire loads; no layout is drawn yet. The tt column is the typical
+corner, and the worst column gives the worst of the five corners (tt,
+ss_cold, ss_hot, ff_cold, ff_hot) and where it occurs. Mismatch is 30
+fixed-seed samples at tt.
+
+| row | limit | tt | worst (corner) |
+|---|---|---|---|
+| main: law error from power-up, Vc = 0.19, 0.55, 0.91 V | at most 1 dB | 0.23 dB | 0.37 dB (ff_hot) |
+| attenuation at Vc = 0.1 V | at most 3.5 dB | 3.15 dB | 3.29 dB (ss_hot) |
+| attenuation at Vc = 1.0 V | at least 14 dB | 14.67 dB | 14.51 dB (ff_hot) |
+| law error, Vc = 0.19 to 0.91 V | at most 1 dB | 0.08 dB | 0.23 dB (ff_hot) |
+| S11, 50 MHz to 2 GHz | at most -10 dB | -23.2 dB | -19.9 dB (ss_hot) |
+| S11, 50 MHz to 3 GHz (stretch) | at most -10 dB | -19.9 dB | -18.5 dB (ss_hot) |
+| IIP3 at Vc = 0.1 V | at least +5 dBm | +13.2 dBm | +12.2 dBm (ff_hot) |
+| IIP3 at Vc = 0.55 V | at least +5 dBm | +12.5 dBm | +10.8 dBm (ss_hot) |
+| IIP3 at Vc = 1.0 V | at least 0 dBm | +8.1 dBm | +7.0 dBm (ss_hot) |
+| IIP3 at every setting (stretch) | at least +10 dBm | +8.1 dBm | +7.0 dBm (ss_hot), missed |
+| linearity loop phase margin | at least 55 deg | 69.8 deg | 65.8 deg (ff_hot) |
+| matching loop phase margin | at least 55 deg | 75.2 deg | 67.8 deg (ff_cold) |
+| V-to-I loop phase margin (own row) | at least 55 deg | 84.3 deg | 78.9 deg (ff_cold) |
+| settling 1 us after a 0.1 to 1.0 V step | at most 0.2 dB | 0.001 dB | 0.073 dB (ss_hot) |
+| settling 1 us after a 1.0 to 0.1 V step | at most 0.2 dB | 0.033 dB | 0.060 dB (ss_hot) |
+| attenuation sigma at Vc = 0.55 V | at most 0.5 dB | 0.38 dB | |
+| supply power, worst of Vc = 0.1, 0.55, 1.0 V | at most 1.0 mW (tt) | 0.987 mW | |
+| replica drop over overdrive at Vc = 1.0 V (own row) | at most 1/3 | 0.24 | 0.30 (ss_cold) |
+| model against the transistors | at most 0.5 dB | not built | |
+
+Figures that no row bounds, from the same run:
+
+| figure | tt | worst (corner) |
+|---|---|---|
+| OTA_lin open-loop gain in the loop, lowest over Vc | 85.1 dB | 81.4 dB (ss_hot) |
+| OTA_mat open-loop gain in the loop, lowest over Vc | 84.7 dB | 77.8 dB (ss_hot) |
+| attenuation sigma at Vc = 0.1 V (mean 3.26 dB) | 0.43 dB | |
+
+The power row is met with about 1 % of margin, at Vc = 0.1 V where OTA_lin
+runs its largest bias. The spread at Vc = 0.1 V comes mostly from OTA_lin's
+offset on the 2.5 mV replica drop, so some parts will exceed 3.5 dB there.
 
 ## Running
 

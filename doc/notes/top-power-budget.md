@@ -12,6 +12,6 @@ OTA_mat's bias is now scheduled opposite to OTA_lin's. The bias cell sinks a
 fixed 20 uA from OTA_mat and gives back three times the schedule node z
 through a PMOS mirror (MPZ, MPZO), so OTA_mat runs about 9 uA at
 Vc = 0.1 V and 19 uA at 1.0 V. The V-to-I amplifier's bias went to
-1.25 uA and the I_rep diode branch back to 5.6 uA. Power at tt is now
-0.99 mW at Vc = 0.1 V and 0.91 mW at 1.0 V. The margin to the row is about
+1.25 uA and the I_rep diode branch back to 5.6 uA. The `power` testbench at tt
+now reads 0.99 mW at Vc = 0.1 V and 0.91 mW at 1.0 V (`signoff sim`, schematic). The margin to the row is about
 1 %, so any new current at the low end must be paid for elsewhere.
