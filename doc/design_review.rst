@@ -123,8 +123,10 @@ Second review
        amplifier compensated for a small loop factor can cross over near
        100 MHz with no margin, and no testbench opened that loop.
      - serious
-     - The V-to-I reuses OTA_lin, which is compensated for feedback
-       factors up to one, and a ``loop_vti`` testbench opens it at
+     - The V-to-I reuses OTA_lin at 1.25 uA of bias, M_vti runs in
+       strong inversion (0.42/4 um) to keep gm R_x low, and a 0.2 pF
+       capacitor from g_vti to vx bypasses the pole at vx. A ``loop_vti``
+       testbench opens the loop at
        Vc = 0.1, 0.55 and 1.0 V with the real output device, R_x and
        R_off in place.
      - ``loop_vti``, row ``pm_vti`` (55 degrees) at every corner

@@ -15,8 +15,8 @@ xbias vdd vss en_i en_b ibias vc rep mrep mref ib_lin ib_mat ib_vti g_sh sesvat_
 * LOOP AMPLIFIERS
 xlin vdd vss en_i en_b ib_lin rep d_ref lin_out sesvat_ota_lin
 xmat vdd vss en_i en_b ib_mat mrep mref mat_out sesvat_ota_mat
-* The V-to-I drives a source follower into R_x, so its amplifier is the
-* linearity OTA, which is compensated for feedback factors up to one.
+* The V-to-I reuses the linearity OTA at a small bias. Its follower into R_x
+* makes a pole at vx, which a 0.2 pF capacitor in sesvat_ctrl bypasses.
 xvti vdd vss en_i en_b ib_vti d_ref vx vti_out sesvat_ota_lin
 
 * RF PATH AND REPLICAS
