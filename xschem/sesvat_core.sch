@@ -26,12 +26,12 @@ C {sky130_fd_pr/res_generic_po.sym} 40 -120 0 0 {name=R_b W=5 L=5.13 model=res_g
 C {devices/lab_pin.sym} 40 -150 0 1 {name=l3 lab=mid}
 C {devices/lab_pin.sym} 40 -90 0 1 {name=l4 lab=rf_out}
 T {50 ohm arm, same unit as R_a} 70 -80 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 320 -300 0 0 {name=M_bra L=0.15 W=26 nf=8 mult=1 ad=3.77 pd=28.32 as=4.7125 ps=35.4 nrd=0.0053846 nrs=0.0053846 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 320 -300 0 0 {name=M_bra L=0.15 W=22 nf=8 mult=1 ad=3.19 pd=24.32 as=3.9875 ps=30.4 nrd=0.0063636 nrs=0.0063636 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 340 -330 0 1 {name=l5 lab=rf_in}
 C {devices/lab_pin.sym} 300 -300 0 0 {name=l6 lab=gate_bra}
 C {devices/lab_pin.sym} 340 -270 0 1 {name=l7 lab=rf_out}
 C {devices/lab_pin.sym} 340 -300 0 1 {name=l8 lab=vss}
-T {8 x 3.25 um, segment A: carries R1
+T {8 x 2.75 um, segment A: carries R1
 alone near Vc = 1 V, so its drop
 stays under a third of its
 overdrive} 380 -260 0 0 0.2 0.2 {}
@@ -40,43 +40,45 @@ C {devices/lab_pin.sym} 320 -150 0 1 {name=l9 lab=tapa}
 C {devices/lab_pin.sym} 320 -90 0 1 {name=l10 lab=gate_bra}
 C {devices/lab_pin.sym} 300 -120 0 0 {name=l11 lab=vss}
 T {110 k: gate follows RF, 4 ns feed} 350 -80 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 320 100 0 0 {name=M_brb L=0.15 W=26 nf=8 mult=1 ad=3.77 pd=28.32 as=4.7125 ps=35.4 nrd=0.0053846 nrs=0.0053846 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 320 100 0 0 {name=M_brb L=0.15 W=44 nf=16 mult=1 ad=6.38 pd=48.64 as=7.1775 ps=54.72 nrd=0.0031818 nrs=0.0031818 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 340 70 0 1 {name=l12 lab=rf_in}
 C {devices/lab_pin.sym} 300 100 0 0 {name=l13 lab=gate_brb}
 C {devices/lab_pin.sym} 340 130 0 1 {name=l14 lab=rf_out}
 C {devices/lab_pin.sym} 340 100 0 1 {name=l15 lab=vss}
-T {8 x 3.25 um, segment B: gate I_off
-x R_shift lower, off near Vc = 1 V} 380 140 0 0 0.2 0.2 {}
+T {16 x 2.75 um, segment B: gate I_off
+x R_shift lower, off near Vc = 1 V;
+A + B reach R1 at Vc = 0.1 V with
+0.3 V to spare at ss, 85 C, low poly} 380 140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 320 280 0 0 {name=R_gbrb W=0.35 L=109 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 320 250 0 1 {name=l16 lab=g_br}
 C {devices/lab_pin.sym} 320 310 0 1 {name=l17 lab=gate_brb}
 C {devices/lab_pin.sym} 300 280 0 0 {name=l18 lab=vss}
 T {110 k: gate follows RF, 4 ns feed} 350 320 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 640 -300 0 0 {name=M_sh L=0.15 W=104 nf=32 mult=1 ad=15.08 pd=113.28 as=16.0225 ps=120.36 nrd=0.0013462 nrs=0.0013462 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 640 -300 0 0 {name=M_sh L=0.15 W=132 nf=48 mult=1 ad=19.14 pd=145.92 as=19.9375 ps=152 nrd=0.0010606 nrs=0.0010606 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 660 -330 0 1 {name=l19 lab=mid}
 C {devices/lab_pin.sym} 620 -300 0 0 {name=l20 lab=gate_sh}
 C {devices/lab_pin.sym} 660 -270 0 1 {name=l21 lab=vss}
 C {devices/lab_pin.sym} 660 -300 0 1 {name=l22 lab=vss}
-T {32 x 3.25 um: R2 at Vc = 1 V below
-1.46 V of gate at every corner} 700 -260 0 0 0.2 0.2 {}
+T {48 x 2.75 um: R2 at Vc = 1 V within
+OTA_mat's swing at ss, 85 C, low poly} 700 -260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 640 -120 0 0 {name=R_gsh W=0.35 L=109 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 640 -150 0 1 {name=l23 lab=g_sh}
 C {devices/lab_pin.sym} 640 -90 0 1 {name=l24 lab=gate_sh}
 C {devices/lab_pin.sym} 620 -120 0 0 {name=l25 lab=vss}
 T {110 k: gate follows RF, 13 ns feed} 670 -80 0 0 0.2 0.2 {}
 T {LINEARITY REPLICA} 1000 -480 0 0 0.5 0.5 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1040 -300 0 0 {name=M_lina L=0.15 W=13 nf=4 mult=1 ad=1.885 pd=14.16 as=2.8275 ps=21.24 nrd=0.010769 nrs=0.010769 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1040 -300 0 0 {name=M_lina L=0.15 W=11 nf=4 mult=1 ad=1.595 pd=12.16 as=2.3925 ps=18.24 nrd=0.012727 nrs=0.012727 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1060 -330 0 1 {name=l26 lab=rep}
 C {devices/lab_pin.sym} 1020 -300 0 0 {name=l27 lab=g_lin}
 C {devices/lab_pin.sym} 1060 -270 0 1 {name=l28 lab=vss}
 C {devices/lab_pin.sym} 1060 -300 0 1 {name=l29 lab=vss}
-T {4 x 3.25 um, A / 2} 1100 -260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1340 -300 0 0 {name=M_linb L=0.15 W=13 nf=4 mult=1 ad=1.885 pd=14.16 as=2.8275 ps=21.24 nrd=0.010769 nrs=0.010769 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {4 x 2.75 um, A / 2} 1100 -260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1340 -300 0 0 {name=M_linb L=0.15 W=22 nf=8 mult=1 ad=3.19 pd=24.32 as=3.9875 ps=30.4 nrd=0.0063636 nrs=0.0063636 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1360 -330 0 1 {name=l30 lab=rep}
 C {devices/lab_pin.sym} 1320 -300 0 0 {name=l31 lab=tapb}
 C {devices/lab_pin.sym} 1360 -270 0 1 {name=l32 lab=vss}
 C {devices/lab_pin.sym} 1360 -300 0 1 {name=l33 lab=vss}
-T {4 x 3.25 um, B / 2, gate on the B
+T {8 x 2.75 um, B / 2, gate on the B
 tap} 1400 -260 0 0 0.2 0.2 {}
 T {CENTRING} 1000 -180 0 0 0.5 0.5 {}
 C {sky130_fd_pr/res_high_po.sym} 1040 -60 0 0 {name=R_offa W=1.41 L=36 model=res_high_po spiceprefix=X mult=1}
@@ -119,26 +121,26 @@ C {devices/lab_pin.sym} 1740 210 0 1 {name=l52 lab=mref}
 C {devices/lab_pin.sym} 1740 270 0 1 {name=l53 lab=vss}
 T {reference, K x 50 ohm, in the
 arms' array} 1770 280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2020 100 0 0 {name=M_mbrb L=0.15 W=3.25 nf=1 mult=1 ad=0.9425 pd=7.08 as=0.9425 ps=7.08 nrd=0.043077 nrs=0.043077 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2020 100 0 0 {name=M_mbrb L=0.15 W=5.5 nf=2 mult=1 ad=0.7975 pd=6.08 as=1.595 ps=12.16 nrd=0.025455 nrs=0.025455 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2040 70 0 1 {name=l54 lab=mrep}
 C {devices/lab_pin.sym} 2000 100 0 0 {name=l55 lab=tapb}
 C {devices/lab_pin.sym} 2040 130 0 1 {name=l56 lab=mout}
 C {devices/lab_pin.sym} 2040 100 0 1 {name=l57 lab=vss}
-T {1 x 3.25 um, B / K, gate on the B
+T {2 x 2.75 um, B / K, gate on the B
 tap} 2080 140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2020 -300 0 0 {name=M_mbr L=0.15 W=3.25 nf=1 mult=1 ad=0.9425 pd=7.08 as=0.9425 ps=7.08 nrd=0.043077 nrs=0.043077 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2020 -300 0 0 {name=M_mbr L=0.15 W=2.75 nf=1 mult=1 ad=0.7975 pd=6.08 as=0.7975 ps=6.08 nrd=0.050909 nrs=0.050909 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2040 -330 0 1 {name=l58 lab=mrep}
 C {devices/lab_pin.sym} 2000 -300 0 0 {name=l59 lab=g_lin}
 C {devices/lab_pin.sym} 2040 -270 0 1 {name=l60 lab=mout}
 C {devices/lab_pin.sym} 2040 -300 0 1 {name=l61 lab=vss}
-T {1 x 3.25 um, A / K at the top of
+T {1 x 2.75 um, A / K at the top of
 R_off} 2080 -260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2020 -120 0 0 {name=M_msh L=0.15 W=13 nf=4 mult=1 ad=1.885 pd=14.16 as=2.8275 ps=21.24 nrd=0.010769 nrs=0.010769 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2020 -120 0 0 {name=M_msh L=0.15 W=16.5 nf=6 mult=1 ad=2.3925 pd=18.24 as=3.19 ps=24.32 nrd=0.0084848 nrs=0.0084848 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2040 -150 0 1 {name=l62 lab=mmid}
 C {devices/lab_pin.sym} 2000 -120 0 0 {name=l63 lab=g_mat}
 C {devices/lab_pin.sym} 2040 -90 0 1 {name=l64 lab=vss}
 C {devices/lab_pin.sym} 2040 -120 0 1 {name=l65 lab=vss}
-T {4 x 3.25 um, M_sh / K} 2080 -80 0 0 0.2 0.2 {}
+T {6 x 2.75 um, M_sh / K} 2080 -80 0 0 0.2 0.2 {}
 T {WIRE LOADS} 0 420 0 0 0.5 0.5 {}
 C {devices/capa.sym} 40 560 0 0 {name=cwire_in m=1 value=35f}
 C {devices/lab_pin.sym} 40 530 0 1 {name=l66 lab=rf_in}
