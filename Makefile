@@ -7,10 +7,12 @@ XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 CELLS := sesvat_core sesvat_ota_lin sesvat_ota_mat sesvat_bias sesvat_ctrl
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIG := signoff/sesvat.toml
+# the drawn core first (DRC and LVS in a minute), then the crossings, then every locked row
+CONFIGS := signoff/sesvat_core.toml signoff/sesvat_cross.toml signoff/sesvat.toml
 BENCH ?= main
 CORNER ?= tt
 
-.PHONY: all deps netlists sim characterise test unit lock clean
+.PHONY: all deps netlists sim characterise test unit lock clean layout layout-png layout-rc
 
 all: netlists
 
@@ -24,6 +26,25 @@ build/xschem/%.spice: xschem/%.sch
 	  --tcl 'set top_is_subckt 1; set undo_type memory' -o build/xschem $<
 	@grep -qi '^\.subckt $* ' $@ || { echo "xschem wrote no .subckt $* into $@"; rm -f $@; exit 1; }
 
+# LAYOUT OF THE CORE
+# Magic draws sesvat_core with the kit's generators and writes the GDS and
+# its capacitance-only extraction (resistor contacts added) to build/layout.
+MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/sky130A.magicrc
+MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
+PYTHON_EXE ?= python3
+layout: build/layout/sesvat_core.gds
+
+build/layout/sesvat_core.gds: layout/sesvat_core.tcl
+	$(MAGIC) layout/sesvat_core.tcl
+
+layout-png: build/layout/sesvat_core.gds
+	$(PYTHON_EXE) doc/plot_layout.py build/layout/sesvat_core.gds doc/sesvat_core_layout.png
+
+# Resistance and capacitance extraction, recorded once by hand (not in CI):
+# the arm and replica resistances with their contacts.
+layout-rc: layout/sesvat_core.tcl
+	LAYOUT_RC=1 $(MAGIC) layout/sesvat_core.tcl
+
 # ONE BENCH AT ONE CORNER
 sim: netlists
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
@@ -32,15 +53,17 @@ sim: netlists
 deps:
 	python3 -m pip install --quiet -r requirements.txt
 
-characterise: deps netlists
-	signoff run $(CONFIG)
+# Every configuration runs even when an earlier one fails, so that one run
+# shows every open item.
+characterise: deps netlists layout
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 unit: deps
 	python3 -m pytest -q tests
 
-test: unit netlists
+test: unit
 	@cat signoff/pending
-	signoff run $(CONFIG)
+	$(MAKE) characterise
 
 # LOCKED LIMITS
 lock:

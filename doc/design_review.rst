@@ -194,6 +194,74 @@ bridge was split.
        the power row has about 10 uW of room at tt, and it makes the
        low-end bias three times as sensitive to mirror error.
      - minor
-     - None yet. The row is met at tt. Building OTA_mat's rising part from
-       the schedule pair's other branch would recover the 30 uW.
-     - ``power`` at tt, ``loop_mat`` at every corner
+     - OTA_mat's rising part is now a copy of the schedule pair's other
+       branch on top of a fixed 8.9 uA. Power at tt went from 0.988 to
+       0.954 mW, and loop margins moved by less than a degree.
+     - ``power`` at tt, ``loop_mat`` and ``step_up`` at every corner
+
+Fourth review
+-------------
+
+Before the core was drawn, the plan for crossed corners, mismatch at every
+corner, the drawn core and its planted faults was reviewed against the first
+cut's netlists and results, by reading and small network calculations only.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 18
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 18
+     - The kit generator puts plain end poly and one row of poly contacts
+       at each end of a res_generic_po. At 5 um wide that is about 58 ohm
+       on a 49.5 ohm arm, which neither the model, LVS nor a capacitance
+       extraction sees: 13.45 dB at Vc = 1.0 V and S11 of -9.7 dB at
+       ss_hot on an ideal network.
+     - serious
+     - Every arm, replica arm, termination and reference resistor is built
+       from one wide unit with its end poly inside the body marker. The
+       contacts are carried in the model's own series term at the corner's
+       contact resistance, in the schematic and in the extracted netlist,
+       and the unit is sized so that body and contacts make 50 ohm.
+     - layout note; RC extraction of the core, recorded once;
+       ``sparam`` and ``core`` at every corner
+   * - 19
+     - Two equal bridge segments cannot close both crossings. At ff,
+       -40 C, 1.9 V, high poly the drop ratio asks for segment A under
+       about 25 um, and at ss, 85 C, 1.7 V, low poly the bridge gate needs
+       1.64 V unless the bridge is at least 61 um in all. The shunt needs
+       about 22 % more conductance.
+     - serious
+     - Segment A 8 x 2.75 um, segment B 16 x 2.75 um (66 um in all), shunt
+       48 x 2.75 um, replicas scaled with them. Finger counts frozen before
+       drawing.
+     - ``signoff/sesvat_cross.toml`` (``devices``, ``loop_mat``) at the 12
+       crossings; ``doc/crossed_corners.md``
+   * - 20
+     - Crossing corners added to the main configuration would run every
+       locked row there, about 20 minutes of CI more.
+     - serious
+     - The crossings are a configuration of their own with the short
+       testbenches only (``devices``, ``sparam``, ``loop_lin``,
+       ``loop_mat``, ``loop_vti``).
+     - ``signoff/sesvat_cross.toml``
+   * - 21
+     - Swapped OTA inputs are not a reliable planted fault, because the DC
+       solution can sit at the balanced point and the loop measure then
+       errors instead of failing a row.
+     - serious (as an example)
+     - The planted faults move the DC operating point: a slipped I_rep
+       mirror ratio caught by ``sparam``, and a layout slip caught by LVS.
+     - the ``[[fault]]`` entries of the configurations
+   * - 22
+     - One-finger slices cannot both sit at the array centre, and no check
+       reads placement.
+     - minor
+     - The slices are placed as a mirrored pair at the centre of the
+       bridge array, stated in the layout note; dummies on their own
+       diffusion tied to vss.
+     - layout note; LVS of the core

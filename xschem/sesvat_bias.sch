@@ -67,20 +67,20 @@ C {devices/lab_pin.sym} 700 180 0 1 {name=l26 lab=vss}
 C {devices/lab_pin.sym} 700 150 0 1 {name=l27 lab=vss}
 T {10/9 of ibias to the I_m diode,
 doubled to speed up its gate} 620 195 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1020 0 0 0 {name=MN3C L=0.5 W=72 nf=18 mult=1 ad=10.44 pd=77.22 as=11.6 ps=85.8 nrd=0.00402778 nrs=0.00402778 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1020 0 0 0 {name=MN3C L=0.5 W=32 nf=8 mult=1 ad=4.64 pd=34.32 as=5.8 ps=42.9 nrd=0.0090625 nrs=0.0090625 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1040 -30 0 1 {name=l28 lab=ibmat}
 C {devices/lab_pin.sym} 1000 0 0 0 {name=l29 lab=ibias}
 C {devices/lab_pin.sym} 1040 30 0 1 {name=l30 lab=n3}
 C {devices/lab_pin.sym} 1040 0 0 1 {name=l31 lab=vss}
 T {cascode, wide and short for a
 low Vgs} 960 45 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1020 150 0 0 {name=MN3 L=16 W=72 nf=18 mult=1 ad=10.44 pd=77.22 as=11.6 ps=85.8 nrd=0.00402778 nrs=0.00402778 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1020 150 0 0 {name=MN3 L=16 W=32 nf=8 mult=1 ad=4.64 pd=34.32 as=5.8 ps=42.9 nrd=0.0090625 nrs=0.0090625 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1040 120 0 1 {name=l32 lab=n3}
 C {devices/lab_pin.sym} 1000 150 0 0 {name=l33 lab=nb}
 C {devices/lab_pin.sym} 1040 180 0 1 {name=l34 lab=vss}
 C {devices/lab_pin.sym} 1040 150 0 1 {name=l35 lab=vss}
-T {20 uA fixed part of OTA_mat's
-bias, less 3 z from MPZO} 960 195 0 0 0.2 0.2 {}
+T {8.9 uA, OTA_mat's bias at
+the low end} 960 195 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1360 0 0 0 {name=MN4C L=0.5 W=36 nf=9 mult=1 ad=5.8 pd=42.9 as=5.8 ps=42.9 nrd=0.0081 nrs=0.0081 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1380 -30 0 1 {name=l36 lab=iblin}
 C {devices/lab_pin.sym} 1340 0 0 0 {name=l37 lab=ibias}
@@ -222,7 +222,7 @@ C {devices/lab_pin.sym} 2400 450 0 1 {name=l118 lab=ptail}
 C {devices/lab_pin.sym} 2400 420 0 1 {name=l119 lab=vdd}
 T {pair tail 2.22 uA, no cascode
 for headroom} 2320 465 0 0 0.2 0.2 {}
-T {OTA_LIN TAIL SCHEDULE} -60 720 0 0 0.4 0.4 {}
+T {TAIL SCHEDULES} -60 720 0 0 0.4 0.4 {}
 C {sky130_fd_pr/res_high_po.sym} 0 840 0 0 {name=RF W=0.35 L=297 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 0 810 0 1 {name=l120 lab=vf}
 C {devices/lab_pin.sym} 0 870 0 1 {name=l121 lab=vss}
@@ -239,9 +239,10 @@ T {vc side, weak inversion} 280 885 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 680 840 0 0 {name=MP9 L=1 W=20 nf=2 mult=1 ad=2.9 pd=20.58 as=5.8 ps=41.16 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 700 810 0 1 {name=l127 lab=ptail}
 C {devices/lab_pin.sym} 660 840 0 0 {name=l128 lab=vf}
-C {devices/lab_pin.sym} 700 870 0 1 {name=l129 lab=vss}
+C {devices/lab_pin.sym} 700 870 0 1 {name=l129 lab=y}
 C {devices/lab_pin.sym} 700 840 0 1 {name=l130 lab=ptail}
-T {fixed side} 620 885 0 0 0.2 0.2 {}
+T {fixed side, its current rises
+with vc into y} 620 885 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1020 840 0 0 {name=MN7 L=1 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1040 810 0 1 {name=l131 lab=z}
 C {devices/lab_pin.sym} 1000 840 0 0 {name=l132 lab=vc}
@@ -270,25 +271,20 @@ C {devices/lab_pin.sym} 1720 870 0 1 {name=l144 lab=vss}
 C {devices/lab_pin.sym} 1720 840 0 1 {name=l145 lab=vss}
 T {x4.5 into iblin: 30 uA at
 Vc = 0.1 V for the step down} 1640 885 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2040 840 0 0 {name=MNZ2 L=2 W=2 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2060 810 0 1 {name=l300 lab=zc}
-C {devices/lab_pin.sym} 2020 840 0 0 {name=l301 lab=z}
+C {sky130_fd_pr/nfet_01v8.sym} 2040 840 0 0 {name=MNY L=2 W=2 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2060 810 0 1 {name=l300 lab=y}
+C {devices/lab_pin.sym} 2020 840 0 0 {name=l301 lab=y}
 C {devices/lab_pin.sym} 2060 870 0 1 {name=l302 lab=vss}
 C {devices/lab_pin.sym} 2060 840 0 1 {name=l303 lab=vss}
-T {copy of z, for OTA_mat} 1980 885 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2380 840 0 0 {name=MPZ L=1 W=2 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2400 810 0 1 {name=l304 lab=vdd}
-C {devices/lab_pin.sym} 2360 840 0 0 {name=l305 lab=zc}
-C {devices/lab_pin.sym} 2400 870 0 1 {name=l306 lab=zc}
-C {devices/lab_pin.sym} 2400 840 0 1 {name=l307 lab=vdd}
-T {diode, no precision needed} 2320 885 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2720 840 0 0 {name=MPZO L=1 W=6 nf=1 mult=1 ad=1.74 pd=12.58 as=1.74 ps=12.58 nrd=0.0483333 nrs=0.0483333 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2740 810 0 1 {name=l308 lab=vdd}
-C {devices/lab_pin.sym} 2700 840 0 0 {name=l309 lab=zc}
-C {devices/lab_pin.sym} 2740 870 0 1 {name=l310 lab=ibmat}
-C {devices/lab_pin.sym} 2740 840 0 1 {name=l311 lab=vdd}
-T {x3, gives back 3 z: OTA_mat runs
-about 7 uA at Vc = 0.1 V, 20 uA at 1.0 V} 2660 885 0 0 0.2 0.2 {}
+T {diode for the rising part,
+same unit as MNZ} 1980 885 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2380 840 0 0 {name=MNYO L=2 W=6 nf=3 mult=1 ad=1.16 pd=9.16 as=1.16 ps=9.16 nrd=0.0483333 nrs=0.0483333 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2400 810 0 1 {name=l304 lab=ibmat}
+C {devices/lab_pin.sym} 2360 840 0 0 {name=l305 lab=y}
+C {devices/lab_pin.sym} 2400 870 0 1 {name=l306 lab=vss}
+C {devices/lab_pin.sym} 2400 840 0 1 {name=l307 lab=vss}
+T {x3 into ibmat: OTA_mat rises from
+8.9 uA to 15.5 uA by Vc = 0.45 V} 2320 885 0 0 0.2 0.2 {}
 T {ENABLE} -60 1100 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 1220 0 0 {name=MNE0 L=0.5 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 1190 0 1 {name=l146 lab=nb}
@@ -303,6 +299,12 @@ C {devices/lab_pin.sym} 320 1220 0 0 {name=l151 lab=enb}
 C {devices/lab_pin.sym} 360 1250 0 1 {name=l152 lab=vss}
 C {devices/lab_pin.sym} 360 1220 0 1 {name=l153 lab=vss}
 T {cuts the scheduled part} 280 1265 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1360 1220 0 0 {name=MNE2 L=0.5 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1380 1190 0 1 {name=l312 lab=y}
+C {devices/lab_pin.sym} 1340 1220 0 0 {name=l313 lab=enb}
+C {devices/lab_pin.sym} 1380 1250 0 1 {name=l314 lab=vss}
+C {devices/lab_pin.sym} 1380 1220 0 1 {name=l315 lab=vss}
+T {cuts the rising part} 1300 1265 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 680 1220 0 0 {name=MPE0 L=0.5 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 700 1190 0 1 {name=l154 lab=vdd}
 C {devices/lab_pin.sym} 660 1220 0 0 {name=l155 lab=en}

@@ -15,3 +15,7 @@ Vc = 0.1 V and 19 uA at 1.0 V. The V-to-I amplifier's bias went to
 1.25 uA and the I_rep diode branch back to 5.6 uA. The `power` testbench at tt
 now reads 0.99 mW at Vc = 0.1 V and 0.91 mW at 1.0 V (`signoff sim`, schematic). The margin to the row is about
 1 %, so any new current at the low end must be paid for elsewhere.
+
+OTA_mat's rising part was later built from the schedule pair's other branch
+instead of by subtraction (see the note on the OTA_mat schedule), and the
+`power` testbench at tt then read 0.954 mW at Vc = 0.1 V.
