@@ -28,7 +28,7 @@ build/xschem/%.spice: xschem/%.sch
 
 # LAYOUT OF THE CORE
 # Magic draws sesvat_core with the kit's generators and writes the GDS and
-# its capacitance-only extraction (resistor contacts added) to build/layout.
+# its capacitance-only extraction (resistor ends added) to build/layout.
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/sky130A.magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 PYTHON_EXE ?= python3
@@ -41,7 +41,8 @@ layout-png: build/layout/sesvat_core.gds
 	$(PYTHON_EXE) doc/plot_layout.py build/layout/sesvat_core.gds doc/sesvat_core_layout.png
 
 # Resistance and capacitance extraction, recorded once by hand (not in CI):
-# the arm and replica resistances with their contacts.
+# each arm, each replica resistor and the shunt path, against a unit drawn
+# alone.
 layout-rc: layout/sesvat_core.tcl
 	LAYOUT_RC=1 $(MAGIC) layout/sesvat_core.tcl
 

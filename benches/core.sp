@@ -17,10 +17,10 @@ vvc vc 0 dc 0.1
 edref d_ref 0 vc 0 0.025
 
 * LINEARITY LOOP
-* The amplifiers are limited to 0 to 2.5 V to avoid the false operating
-* points that an unbounded source finds at very high gate voltage.
+* The amplifiers swing from 0 to the supply, as the OTAs do. An unbounded
+* source also finds false operating points at very high gate voltage.
 frep 0 rep vref_sense {i_rep / iref_tt}
-blin g_lin 0 v = 1.25 * (1 + tanh(1e5 * (v(rep) - v(d_ref))))
+blin g_lin 0 v = {vdd} / 2 * (1 + tanh(1e5 * (v(rep) - v(d_ref))))
 
 * CENTRING OFFSETS
 xrx d_ref x_sense 0 sky130_fd_pr__res_high_po w=1.41 l=85.6
@@ -31,7 +31,7 @@ fsoff g_sh 0 vref_sense {i_soff / iref_tt}
 * MATCHING LOOP
 fmrep 0 mrep vref_sense {i_m / iref_tt}
 fmref 0 mref vref_sense {i_m / iref_tt}
-bmat g_mat 0 v = 1.25 * (1 + tanh(1e5 * (v(mrep) - v(mref))))
+bmat g_mat 0 v = {vdd} / 2 * (1 + tanh(1e5 * (v(mrep) - v(mref))))
 
 * RF PORTS
 vsrc src 0 dc 0 ac 1

@@ -17,12 +17,13 @@ C {devices/iopin.sym} -200 -130 0 0 {name=p10 lab=mref}
 T {RF PATH} 0 -480 0 0 0.5 0.5 {}
 T {Every nfet has nrd = nrs = 0.14/W, the model's own default,
 which the extracted netlist also gets.} 0 -430 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_generic_po.sym} 40 -300 0 0 {name=R_a W=5 L=5.13 model=res_generic_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_generic_po.sym} 40 -300 0 0 {name=R_a W=20 L="19.55 r=\{2*(0.004011*sw_rp1+(rcp1/58)*((0.017048*sw_rp1)*(0.017048*sw_rp1)+3*(0.017048*sw_rp1)*(rcp1/58)+(rcp1/58)*(rcp1/58))/((0.017048*sw_rp1)*(0.017048*sw_rp1)+4*(0.017048*sw_rp1)*(rcp1/58)+3*(rcp1/58)*(rcp1/58)))\}" model=res_generic_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 40 -330 0 1 {name=l1 lab=rf_in}
 C {devices/lab_pin.sym} 40 -270 0 1 {name=l2 lab=mid}
-T {50 ohm arm, 5 um wide for the RF
-current} 70 -260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_generic_po.sym} 40 -120 0 0 {name=R_b W=5 L=5.13 model=res_generic_po spiceprefix=X mult=1}
+T {50 ohm arm: one unit, 20 um wide;
+r adds its two ends, each three rows
+of 58 contacts (layout-core.md)} 70 -260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_generic_po.sym} 40 -120 0 0 {name=R_b W=20 L="19.55 r=\{2*(0.004011*sw_rp1+(rcp1/58)*((0.017048*sw_rp1)*(0.017048*sw_rp1)+3*(0.017048*sw_rp1)*(rcp1/58)+(rcp1/58)*(rcp1/58))/((0.017048*sw_rp1)*(0.017048*sw_rp1)+4*(0.017048*sw_rp1)*(rcp1/58)+3*(rcp1/58)*(rcp1/58)))\}" model=res_generic_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 40 -150 0 1 {name=l3 lab=mid}
 C {devices/lab_pin.sym} 40 -90 0 1 {name=l4 lab=rf_out}
 T {50 ohm arm, same unit as R_a} 70 -80 0 0 0.2 0.2 {}
@@ -104,19 +105,19 @@ C {devices/lab_pin.sym} 1280 -60 0 0 {name=l45 lab=vss}
 T {11.3 k, 23 mV at 2 uA: also makes
 up for the low gate of M_mbr} 1330 -20 0 0 0.2 0.2 {}
 T {MATCHING REPLICA} 1700 -480 0 0 0.5 0.5 {}
-C {sky130_fd_pr/res_generic_po.sym} 1740 -300 0 0 {name=R_ma W=5 L=41.04 model=res_generic_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_generic_po.sym} 1740 -300 0 0 {name=R_ma W=20 L="156.4 r=\{16*(0.004011*sw_rp1+(rcp1/58)*((0.017048*sw_rp1)*(0.017048*sw_rp1)+3*(0.017048*sw_rp1)*(rcp1/58)+(rcp1/58)*(rcp1/58))/((0.017048*sw_rp1)*(0.017048*sw_rp1)+4*(0.017048*sw_rp1)*(rcp1/58)+3*(rcp1/58)*(rcp1/58)))\}" model=res_generic_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1740 -330 0 1 {name=l46 lab=mrep}
 C {devices/lab_pin.sym} 1740 -270 0 1 {name=l47 lab=mmid}
-T {8 arm lengths, same width: K x R_a} 1770 -260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_generic_po.sym} 1740 -120 0 0 {name=R_mb W=5 L=41.04 model=res_generic_po spiceprefix=X mult=1}
+T {8 units in series: K x R_a} 1770 -260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_generic_po.sym} 1740 -120 0 0 {name=R_mb W=20 L="156.4 r=\{16*(0.004011*sw_rp1+(rcp1/58)*((0.017048*sw_rp1)*(0.017048*sw_rp1)+3*(0.017048*sw_rp1)*(rcp1/58)+(rcp1/58)*(rcp1/58))/((0.017048*sw_rp1)*(0.017048*sw_rp1)+4*(0.017048*sw_rp1)*(rcp1/58)+3*(rcp1/58)*(rcp1/58)))\}" model=res_generic_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1740 -150 0 1 {name=l48 lab=mmid}
 C {devices/lab_pin.sym} 1740 -90 0 1 {name=l49 lab=mout}
 T {K x R_b} 1770 -80 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_generic_po.sym} 1740 60 0 0 {name=R_mt W=5 L=41.04 model=res_generic_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_generic_po.sym} 1740 60 0 0 {name=R_mt W=20 L="156.4 r=\{16*(0.004011*sw_rp1+(rcp1/58)*((0.017048*sw_rp1)*(0.017048*sw_rp1)+3*(0.017048*sw_rp1)*(rcp1/58)+(rcp1/58)*(rcp1/58))/((0.017048*sw_rp1)*(0.017048*sw_rp1)+4*(0.017048*sw_rp1)*(rcp1/58)+3*(rcp1/58)*(rcp1/58)))\}" model=res_generic_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1740 30 0 1 {name=l50 lab=mout}
 C {devices/lab_pin.sym} 1740 90 0 1 {name=l51 lab=vss}
 T {termination, K x 50 ohm} 1770 100 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_generic_po.sym} 1740 240 0 0 {name=R_ref W=5 L=41.04 model=res_generic_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_generic_po.sym} 1740 240 0 0 {name=R_ref W=20 L="156.4 r=\{16*(0.004011*sw_rp1+(rcp1/58)*((0.017048*sw_rp1)*(0.017048*sw_rp1)+3*(0.017048*sw_rp1)*(rcp1/58)+(rcp1/58)*(rcp1/58))/((0.017048*sw_rp1)*(0.017048*sw_rp1)+4*(0.017048*sw_rp1)*(rcp1/58)+3*(rcp1/58)*(rcp1/58)))\}" model=res_generic_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1740 210 0 1 {name=l52 lab=mref}
 C {devices/lab_pin.sym} 1740 270 0 1 {name=l53 lab=vss}
 T {reference, K x 50 ohm, in the
@@ -141,77 +142,3 @@ C {devices/lab_pin.sym} 2000 -120 0 0 {name=l63 lab=g_mat}
 C {devices/lab_pin.sym} 2040 -90 0 1 {name=l64 lab=vss}
 C {devices/lab_pin.sym} 2040 -120 0 1 {name=l65 lab=vss}
 T {6 x 2.75 um, M_sh / K} 2080 -80 0 0 0.2 0.2 {}
-T {WIRE LOADS} 0 420 0 0 0.5 0.5 {}
-C {devices/capa.sym} 40 560 0 0 {name=cwire_in m=1 value=35f}
-C {devices/lab_pin.sym} 40 530 0 1 {name=l66 lab=rf_in}
-C {devices/lab_pin.sym} 40 590 0 1 {name=l67 lab=vss}
-T {port wire and arm poly,
-60 fF with M_br} 65 600 0 0 0.18 0.18 {}
-C {devices/capa.sym} 300 560 0 0 {name=cwire_out m=1 value=35f}
-C {devices/lab_pin.sym} 300 530 0 1 {name=l68 lab=rf_out}
-C {devices/lab_pin.sym} 300 590 0 1 {name=l69 lab=vss}
-T {port wire and arm poly,
-60 fF with M_br} 325 600 0 0 0.18 0.18 {}
-C {devices/capa.sym} 560 560 0 0 {name=cwire_mid m=1 value=95f}
-C {devices/lab_pin.sym} 560 530 0 1 {name=l70 lab=mid}
-C {devices/lab_pin.sym} 560 590 0 1 {name=l71 lab=vss}
-T {150 fF with M_sh and the
-arms} 585 600 0 0 0.18 0.18 {}
-C {devices/capa.sym} 820 560 0 0 {name=cwire_gbr m=1 value=15f}
-C {devices/lab_pin.sym} 820 530 0 1 {name=l72 lab=g_br}
-C {devices/lab_pin.sym} 820 590 0 1 {name=l73 lab=vss}
-T {port wire, R_gbr and
-R_off poly} 845 600 0 0 0.18 0.18 {}
-C {devices/capa.sym} 1080 560 0 0 {name=cwire_gsh m=1 value=18f}
-C {devices/lab_pin.sym} 1080 530 0 1 {name=l74 lab=g_sh}
-C {devices/lab_pin.sym} 1080 590 0 1 {name=l75 lab=vss}
-T {port wire, R_gsh and
-R_soff poly} 1105 600 0 0 0.18 0.18 {}
-C {devices/capa.sym} 1340 560 0 0 {name=cwire_gate_bra m=1 value=12f}
-C {devices/lab_pin.sym} 1340 530 0 1 {name=l76 lab=gate_bra}
-C {devices/lab_pin.sym} 1340 590 0 1 {name=l77 lab=vss}
-T {half of R_gbr poly} 1365 600 0 0 0.18 0.18 {}
-C {devices/capa.sym} 1600 560 0 0 {name=cwire_gate_brb m=1 value=12f}
-C {devices/lab_pin.sym} 1600 530 0 1 {name=l78 lab=gate_brb}
-C {devices/lab_pin.sym} 1600 590 0 1 {name=l79 lab=vss}
-T {half of R_gbr poly} 1625 600 0 0 0.18 0.18 {}
-C {devices/capa.sym} 40 760 0 0 {name=cwire_tapa m=1 value=5f}
-C {devices/lab_pin.sym} 40 730 0 1 {name=l80 lab=tapa}
-C {devices/lab_pin.sym} 40 790 0 1 {name=l81 lab=vss}
-T {tap} 65 800 0 0 0.18 0.18 {}
-C {devices/capa.sym} 300 760 0 0 {name=cwire_tapb m=1 value=5f}
-C {devices/lab_pin.sym} 300 730 0 1 {name=l82 lab=tapb}
-C {devices/lab_pin.sym} 300 790 0 1 {name=l83 lab=vss}
-T {tap} 325 800 0 0 0.18 0.18 {}
-C {devices/capa.sym} 560 760 0 0 {name=cwire_gate_sh m=1 value=12f}
-C {devices/lab_pin.sym} 560 730 0 1 {name=l84 lab=gate_sh}
-C {devices/lab_pin.sym} 560 790 0 1 {name=l85 lab=vss}
-T {half of R_gsh poly} 585 800 0 0 0.18 0.18 {}
-C {devices/capa.sym} 820 760 0 0 {name=cwire_glin m=1 value=10f}
-C {devices/lab_pin.sym} 820 730 0 1 {name=l86 lab=g_lin}
-C {devices/lab_pin.sym} 820 790 0 1 {name=l87 lab=vss}
-T {port wire, R_off poly} 845 800 0 0 0.18 0.18 {}
-C {devices/capa.sym} 1080 760 0 0 {name=cwire_gmat m=1 value=10f}
-C {devices/lab_pin.sym} 1080 730 0 1 {name=l88 lab=g_mat}
-C {devices/lab_pin.sym} 1080 790 0 1 {name=l89 lab=vss}
-T {port wire, R_soff poly} 1105 800 0 0 0.18 0.18 {}
-C {devices/capa.sym} 1340 760 0 0 {name=cwire_rep m=1 value=5f}
-C {devices/lab_pin.sym} 1340 730 0 1 {name=l90 lab=rep}
-C {devices/lab_pin.sym} 1340 790 0 1 {name=l91 lab=vss}
-T {short wire} 1365 800 0 0 0.18 0.18 {}
-C {devices/capa.sym} 1600 760 0 0 {name=cwire_mrep m=1 value=16f}
-C {devices/lab_pin.sym} 1600 730 0 1 {name=l92 lab=mrep}
-C {devices/lab_pin.sym} 1600 790 0 1 {name=l93 lab=vss}
-T {half of R_ma poly} 1625 800 0 0 0.18 0.18 {}
-C {devices/capa.sym} 40 960 0 0 {name=cwire_mmid m=1 value=30f}
-C {devices/lab_pin.sym} 40 930 0 1 {name=l94 lab=mmid}
-C {devices/lab_pin.sym} 40 990 0 1 {name=l95 lab=vss}
-T {halves of R_ma, R_mb} 65 1000 0 0 0.18 0.18 {}
-C {devices/capa.sym} 300 960 0 0 {name=cwire_mout m=1 value=30f}
-C {devices/lab_pin.sym} 300 930 0 1 {name=l96 lab=mout}
-C {devices/lab_pin.sym} 300 990 0 1 {name=l97 lab=vss}
-T {halves of R_mb, R_mt} 325 1000 0 0 0.18 0.18 {}
-C {devices/capa.sym} 560 960 0 0 {name=cwire_mref m=1 value=15f}
-C {devices/lab_pin.sym} 560 930 0 1 {name=l98 lab=mref}
-C {devices/lab_pin.sym} 560 990 0 1 {name=l99 lab=vss}
-T {half of R_ref poly} 585 1000 0 0 0.18 0.18 {}

@@ -1,0 +1,88 @@
+# Crossed corners
+
+The locked corners move transistors, poly and capacitors together (slow
+with high poly, fast with low poly). We also ran the short testbenches where
+transistors and poly part ways, at supply and temperature ends that the
+specification's ranges allow. The crossings are kept in CI as their own
+configuration, `signoff/sesvat_cross.toml`, with the testbenches `devices`,
+`sparam`, `loop_lin`, `loop_mat` and `loop_vti` and the project's own rows
+on them. The locked corners stay as they are in `signoff/sesvat.toml`.
+
+| corner | process | supply | temperature | res and cap |
+|---|---|---|---|---|
+| ss_cold_lowres | ss | 1.7 V | -40 C | low |
+| ss_hot_lowres | ss | 1.7 V | 85 C | low |
+| ff_cold_highres | ff | 1.9 V | -40 C | high |
+| ff_hot_highres | ff | 1.9 V | 85 C | high |
+| ff_hot_lowvdd_lowres | ff | 1.7 V | 85 C | low |
+| ff_hot_lowvdd_highres | ff | 1.7 V | 85 C | high |
+| sf_cold, sf_hot | sf | 1.7 V | -40 C, 85 C | typical |
+| fs_cold, fs_hot | fs | 1.7 V | -40 C, 85 C | typical |
+| tt_cold, tt_hot | tt | 1.8 V | -40 C, 85 C | typical |
+
+The rows are the linearity replica's drop over its overdrive at Vc = 1.0 V
+(at most 1/3, as the specification asks), the headroom of the ideal-loop
+bridge gate at Vc = 0.1 V below the supply (at least 0.2 V, the swing that
+OTA_lin keeps its gain over), attenuation at Vc = 0.1 and 1.0 V, the law
+from Vc = 0.19 to 0.91 V, S11 to 2 GHz, and the phase margin of the three
+loops, each with the limit of the matching locked row.
+
+## First cut
+
+`signoff run signoff/sesvat_cross.toml` on the first cut (commit a35cd9e,
+schematic with estimated wire loads and 5 um arms) failed at two crossings:
+
+- ss_hot_lowres: the bridge gate needed 1.64 V at Vc = 0.1 V, 61 mV under
+  the 1.7 V supply, so OTA_lin left its gain region (63 dB in `loop_lin`).
+  OTA_mat ran into its rail at one control setting, where `loop_mat` read a
+  loop gain of -1.3 dB at its lowest frequency (no value in the table).
+- ff_cold_highres: the replica drop was 0.345 of its overdrive.
+
+Both come from one bridge width serving both ends of the control range (see
+the design review, case 19).
+
+| corner | drop ratio | headroom (V) | att 0.1 V (dB) | att 1.0 V (dB) | law (dB) | S11 (dB) | PM lin (deg) | PM mat (deg) | PM V-to-I (deg) |
+|---|---|---|---|---|---|---|---|---|---|
+| ff_cold_highres | 0.345 | 0.795 | 3.05 | 14.51 | 0.24 | -22.4 | 76.6 | 79.2 | 81.3 |
+| ff_hot_highres | 0.287 | 0.728 | 3.22 | 14.61 | 0.15 | -19.9 | 71.8 | 81.2 | 85.3 |
+| ff_hot_lowvdd_highres | 0.287 | 0.528 | 3.23 | 14.59 | 0.16 | -19.9 | 71.7 | 81.0 | 85.1 |
+| ff_hot_lowvdd_lowres | 0.215 | 0.314 | 3.25 | 14.45 | 0.27 | -23.8 | 65.7 | 71.8 | 84.2 |
+| fs_cold | 0.275 | 0.435 | 3.15 | 14.91 | 0.29 | -23.0 | 73.4 | 73.5 | 81.0 |
+| fs_hot | 0.219 | 0.286 | 3.33 | 14.59 | 0.17 | -22.7 | 68.9 | 76.2 | 85.3 |
+| sf_cold | 0.279 | 0.521 | 3.01 | 14.42 | 0.34 | -23.8 | 71.1 | 72.9 | 80.8 |
+| sf_hot | 0.224 | 0.388 | 3.18 | 14.46 | 0.29 | -23.1 | 68.0 | 76.0 | 85.3 |
+| ss_cold_lowres | 0.231 | 0.331 | 3.17 | 14.86 | 0.27 | -19.8 | 66.8 | 66.3 | 80.8 |
+| ss_hot_lowres | 0.179 | 0.061 | 3.36 | 14.46 | 0.15 | -23.1 | 64.0 | no value | 85.5 |
+| tt_cold | 0.277 | 0.578 | 3.08 | 14.66 | 0.12 | -23.4 | 72.4 | 73.2 | 80.9 |
+| tt_hot | 0.221 | 0.438 | 3.23 | 14.61 | 0.13 | -22.8 | 68.4 | 76.2 | 85.3 |
+
+## Resized bridge and shunt
+
+Segment A went to 8 fingers of 2.75 um (22 um), segment B to 16 fingers
+(44 um) and the shunt to 48 fingers (132 um), with the replicas scaled to
+match. The same configuration with the five locked corners added, run on
+commit 69dbe8c (schematic, the same wire loads and 5 um arms), met every
+row at all 17 corners. The tightest figures are the drop ratio at
+ff_cold_highres (0.308), the linearity loop margin at ss_hot_lowres
+(58.9 degrees, Vc = 1.0 V) and the matching loop margin at ss_cold_lowres
+(64.3 degrees, Vc = 0.1 V).
+
+| corner | drop ratio | headroom (V) | att 0.1 V (dB) | att 1.0 V (dB) | law (dB) | S11 (dB) | PM lin (deg) | PM mat (deg) | PM V-to-I (deg) |
+|---|---|---|---|---|---|---|---|---|---|
+| ff_cold | 0.237 | 0.785 | 3.08 | 14.54 | 0.21 | -20.2 | 66.1 | 65.5 | 78.8 |
+| ff_cold_highres | 0.308 | 0.878 | 3.06 | 14.39 | 0.36 | -21.8 | 74.1 | 76.9 | 81.2 |
+| ff_hot | 0.197 | 0.681 | 3.23 | 14.47 | 0.26 | -22.8 | 62.0 | 70.6 | 84.3 |
+| ff_hot_highres | 0.255 | 0.829 | 3.23 | 14.55 | 0.20 | -19.7 | 67.5 | 80.4 | 85.2 |
+| ff_hot_lowvdd_highres | 0.255 | 0.629 | 3.24 | 14.53 | 0.22 | -19.7 | 67.5 | 80.3 | 85.1 |
+| ff_hot_lowvdd_lowres | 0.197 | 0.481 | 3.25 | 14.41 | 0.31 | -22.8 | 62.0 | 70.4 | 84.2 |
+| fs_cold | 0.247 | 0.544 | 3.15 | 14.86 | 0.25 | -22.0 | 68.7 | 71.5 | 81.0 |
+| fs_hot | 0.200 | 0.449 | 3.32 | 14.59 | 0.16 | -21.7 | 63.9 | 75.0 | 85.3 |
+| sf_cold | 0.254 | 0.627 | 3.02 | 14.31 | 0.43 | -22.9 | 68.1 | 71.0 | 80.7 |
+| sf_hot | 0.206 | 0.540 | 3.17 | 14.41 | 0.33 | -22.3 | 64.0 | 74.8 | 85.2 |
+| ss_cold | 0.268 | 0.588 | 3.15 | 14.72 | 0.14 | -21.5 | 70.3 | 75.9 | 82.8 |
+| ss_cold_lowres | 0.211 | 0.474 | 3.17 | 14.82 | 0.25 | -19.7 | 63.0 | 64.3 | 80.8 |
+| ss_hot | 0.212 | 0.513 | 3.29 | 14.78 | 0.18 | -19.8 | 65.6 | 78.4 | 86.2 |
+| ss_hot_lowres | 0.170 | 0.316 | 3.31 | 14.59 | 0.12 | -22.0 | 58.9 | 69.4 | 85.5 |
+| tt | 0.217 | 0.637 | 3.15 | 14.62 | 0.13 | -22.3 | 64.7 | 73.9 | 84.3 |
+| tt_cold | 0.250 | 0.686 | 3.08 | 14.59 | 0.17 | -22.4 | 68.5 | 71.3 | 80.9 |
+| tt_hot | 0.203 | 0.595 | 3.23 | 14.58 | 0.16 | -22.0 | 64.0 | 75.0 | 85.3 |

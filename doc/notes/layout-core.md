@@ -1,0 +1,208 @@
+# Layout: the RF core
+
+`make layout` runs layout/sesvat_core.tcl in Magic. The script places the
+kit's own generated devices, draws the straps, buses and taps between them,
+and writes build/layout/sesvat_core.gds and our own extracted netlist
+build/layout/sesvat_core.spice. signoff's drc (Magic and KLayout), lvs (netgen
+matches 31 devices and 18 nets) and pex pass on it. The cell is 320 x 131 um,
+42,101 um² (the first cut was 69,520 um²). The picture is
+doc/sesvat_core_layout.png (`make layout-png`).
+
+## Floorplan
+
+The RF core sits in a centre column, with a replica block of 4 x 4 resistor
+units on each side behind a 7 um routing channel. From top to bottom, the
+centre column holds:
+
+- the bridge gate buses and, above the left block, the five bridge gate
+  feeds lying along x;
+- the rf_out bus (metal 2 and 3, 3 um), the bridge row in its tap ring, and
+  below it the small bridge buses (vss, rep, mout, mrep) and the rf_in bus;
+- R_a and R_b side by side;
+- the mid plate, the shunt row in its tap ring, and below it the shunt's
+  vss bus (3 um) and mmid bus.
+
+The RF ports are on the block's top edge, straight above the arms. Each
+arm's upper head carries a via stack to a metal 4 plate as wide as the arm
+(20 um), which runs up over the bridge to its port. R_a's stack reaches
+into the rf_in bus, and R_b's plate lands on the rf_out bus above the
+bridge row. The lower heads of both arms share one plate of metal 1 and 2,
+with vias over both heads, that covers the shunt's mid bus directly below.
+
+The shunt's source bus drops on a metal 4 plate as wide as the row, which
+reaches the vss bus under the array. The vss port is labelled on that plate
+over the source bus, and the shunt's tap ring lands on it at both ends.
+
+The replica terminals all leave the array at its bottom edge. Under the
+array run the mmid bus (metal 3, from R_mb to R_ma under the centre) and
+the vss bus (metal 3, whole width). The channels carry metal 4 risers:
+mmid up to the shunt's mmid bus, vss up to the bridge's vss bus, ring and
+gate bus, and mrep up to the bridge on the right, mout on the left. The
+shunt gate buses and the two shunt feeds lie under the array, and the
+shunt's metal 1 gate risers run down past its source buses to them.
+
+## Matching
+
+- All transistors are nfet_01v8 with 2.75 um fingers, L 0.15, fingers
+  vertical, every generated instance on its own diffusion 0.8 um from the
+  next, so each copy sees the same edges as the fingers it copies.
+- Bridge row, mirrored about the centre: dummy, B4, A2, linb4, lina2, A2,
+  B4, mbrb1, then M_mbr's one finger at the centre and the mirror image, so
+  each replica half and slice shares the bridge's centroid.
+- Shunt row: M_sh in six parts of 8 fingers and M_msh in six one-finger
+  slices, alternating and mirrored, so the slices spread over the whole
+  shunt width. Both rows end in two-finger dummies tied to vss.
+- Each replica resistor is a serpentine over two adjacent columns, up four
+  rows and down four. Rows are joined end to end by metal 1 straps as wide
+  as the unit (about 0.01 ohm a joint), because thin links between distant
+  units were what spoilt the first cut.
+- R_ma and R_mb sit next to the channels as a mirrored pair, R_mt and R_ref
+  outside them as a second mirrored pair, so each pair sees the same
+  surroundings.
+- The column order puts mout's two terminals (R_mb, R_mt) in one strap and
+  mrep beside mref, so the only net that crosses the centre is mmid, which
+  runs under the shunt where its slices take it too.
+- R_a and R_b are a mirrored pair at the centre, between the bridge and
+  shunt rows.
+- Dummy columns close both sides of each block: poly strips with the same
+  heads as the units, tied to vss through a metal 1 spine. Floating strips
+  left the extracted netlist without a DC path, and the core bench's
+  operating point never converged.
+
+A mirrored pair cancels no linear gradient between its two members, and the
+arms, unlike the replica units, have no neighbouring units. Neither is
+checked beyond the figures below.
+
+## Resistor unit
+
+Every poly resistor of the RF path and the matching replica is built from
+one res_generic_po unit, W 20 um and L 19.55 um, drawn by the kit's
+generator with `res_to_endcont 0.165`. The generator puts one row of 58
+poly contacts at each end. We extend the poly head by 0.68 um beyond each
+end and draw two more rows of 58 contacts there, 0.34 um apart, under local
+interconnect and metal 1 that cover the whole head (3 x 58 contacts per
+end).
+
+A row behind the first is reached through 0.17 um of poly, so each end is
+a ladder, not 174 contacts in parallel:
+
+    end = p0 + c (p² + 3pc + c²) / (p² + 4pc + 3c²)
+    c = rcp1 / 58,  p = sw_rp1 x 0.34 / (W - 0.056),  p0 = sw_rp1 x 0.08 / (W - 0.056)
+
+p0 is the poly between the body and the first row, which the first cut
+left out of both netlists. The model is r_tot = sw_rp1 L / w_eff + r, and
+r carries both ends: r = 2 end for R_a and R_b, 16 end for the replica
+resistors of 8 units (L 156.4 um). The schematic writes the expression out
+in sw_rp1 and rcp1, and the layout script appends the same r to each of
+the 34 unit lines. L is set so that the unit is 50 ohm at tt. The script
+prints this table from the kit's parameter files:
+
+| res corner | body | ends | ends' share | unit | unit against the body, from tt |
+|---|---|---|---|---|---|
+| typical | 47.25 ohm | 2.76 ohm | 5.5 % | 50.01 ohm | |
+| low | 41.27 ohm | 1.53 ohm | 3.6 % | 42.80 ohm | -2.0 % (first cut -5.2 %) |
+| high | 54.50 ohm | 3.76 ohm | 6.4 % | 58.26 ohm | +1.0 % (first cut +2.8 %) |
+
+A plain ngspice run of the kit's model with this r gives 50.01, 42.80 and
+58.26 ohm at tt, ll and hh (27 C). The first cut's ends, contacts and p0
+together, were 10.8 % of the unit at tt.
+
+The contacts alone (the ladder without p0) are 2.37 ohm, 4.7 % at tt, and
+the core bench, which reads the share by setting rcp1 to zero, gives the
+same 4.7 %. The 4 % aimed for is not reached. At 20 um width the ladder
+cannot fall below 4.3 % however many rows are added, since every row behind
+the first is reached through 0.82 ohm of poly. Three rows on a 24 um unit
+would give 3.9 %, at 44 % more array area, which we did not do.
+
+## RC confirmation
+
+`make layout-rc` (recorded by hand, not in CI) runs Magic's extresist on the
+flattened layout, with ports added at the mid, mmid and mout junctions, and
+on one unit drawn alone with the array's terminal straps. ngspice at tt,
+27 C, reads each resistor with 1 mA in and the far end at 0 V, every
+transistor off, and the shunt path with g_sh at 1.8 V on both the RC and
+the capacitance-only netlist.
+
+| reading | RC extraction | units alone, as extracted | model |
+|---|---|---|---|
+| rf_in to mid (R_a) | 51.32 ohm | 50.84 ohm | 50.01 ohm |
+| rf_out to mid (R_b) | 51.34 ohm | 50.84 ohm | 50.01 ohm |
+| mrep to mmid (R_ma) | 408.42 ohm | 406.73 ohm | 400.04 ohm |
+| mmid to mout (R_mb) | 408.78 ohm | 406.73 ohm | 400.04 ohm |
+| mout to vss (R_mt) | 409.40 ohm | 406.73 ohm | 400.04 ohm |
+| mref to vss (R_ref) | 408.94 ohm | 406.73 ohm | 400.04 ohm |
+| mid to vss, shunt on | 8.46 ohm | | 5.86 ohm |
+
+The first cut read 107.5 ohm rf_in to rf_out, 2312 ohm for R_ma + R_mb +
+R_mt and 693 ohm for R_ref.
+
+- Magic reads a unit alone as 50.84 ohm, 1.7 % above the model, because it
+  takes 152 ohm per poly contact and 9.3 ohm per mcon against the kit's
+  145.3 ohm per contact, and lumps each contact region into one resistor.
+  This is common to every unit.
+- Against that reference, each arm is 0.5 ohm above its unit and each
+  replica resistor 0.4 % to 0.7 % above eight units. The ratios are R_ma /
+  R_a 7.958, R_mb / R_b 7.962 and R_mt / R_ref 1.001.
+- Against the model's 50 and 400 ohm, the arms are 1.3 ohm high and the
+  replica resistors 2.1 % to 2.3 % high, so the 1 ohm and 1 % targets hold
+  only against the unit as Magic extracts it.
+- extresist gives the same head between 1.8 and 3.8 ohm depending on where
+  the net's nodes fall, and readings moved by up to 0.7 % when we widened
+  buses away from the units. We trust the wiring figures to a few tenths of
+  an ohm only, and kept the buses that read most evenly.
+- The shunt path reads 2.60 ohm more in the RC netlist than in the
+  capacitance-only one. Nearly all of it is the transistors' own diffusion
+  contacts, which Magic gives 185 ohm each (34 ohm per 2.75 um stripe).
+  Shorting the metal ends of the stripes together in the RC netlist, mid to
+  the drain stripes is 0.05 ohm and the source stripes to the vss port
+  0.02 ohm (a one-off analysis, not part of the target).
+
+In Magic's view a stripe shared by two fingers of M_sh carries twice the
+current of a one-finger slice's stripe, so per finger the main shunt has
+about twice the contact resistance of its M_msh copy. Whether the model's
+own series resistance already covers these contacts, and so whether the
+slice misses part of the shunt at full drive, is open.
+
+## Node capacitances
+
+From our extracted netlist (pex: 1034 fF of wiring, the first cut 1398 fF):
+
+| node | this cut | first cut |
+|---|---|---|
+| rf_in | 97.6 fF | 91 fF |
+| rf_out | 88.0 fF | 82 fF |
+| mid | 65.8 fF | 130 fF |
+| mrep | 49.8 fF | 70 fF |
+| mmid | 91.4 fF | 136 fF |
+| mout | 58.6 fF | 121 fF |
+
+Of these, 38 fF lie between rf_in and rf_out (53 fF in the first cut),
+mostly the bridge's own interleaved stripes.
+
+## Core bench
+
+`signoff sim signoff/sesvat_core.toml core --corner tt` on our extracted
+netlist:
+
+| figure | tt |
+|---|---|
+| att_vc010_db | 3.06 dB |
+| att_vc055_db | 10.90 dB |
+| att_vc100_db | 14.72 dB |
+| law_err_db | 0.125 dB (limit 1) |
+| s11_db | -21.2 dB |
+| s11_3g_db | -17.7 dB |
+| contact_share | 0.047 |
+
+## What was run and what was not
+
+Run: `make netlists layout`, `signoff extract signoff/sesvat_core.toml
+sesvat_core`, `signoff run signoff/sesvat_core.toml --only drc,lvs,pex`
+(all pass), `make layout-rc`, `make layout-png`, the core bench at tt, a
+plain ngspice run of the unit at tt, ll and hh, and the planted fault
+tests/faults/layout_slice_gate.patch on a scratch copy, which lvs refuses
+(M_mbr and M_mbrb then differ in width).
+
+Not run: the core bench at the other corners, the whole sign-off, the
+replica loops' stability with the new node capacitances, and the antenna
+rules.
