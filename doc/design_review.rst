@@ -265,3 +265,59 @@ cut's netlists and results, by reading and small network calculations only.
        bridge array, stated in the layout note; dummies on their own
        diffusion tied to vss.
      - layout note; LVS of the core
+
+Fifth review
+------------
+
+The resized bridge and shunt, the resistor unit and the plan for the drawn
+core were reviewed again by reading and hand arithmetic only, against the
+specification and the changed plan alone.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 18
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 23
+     - R1 follows the body sheet through ibias, but the unit's contacts
+       (10 % of the arm with one row at each end) follow neither the sheet
+       nor its temperature. At res low, -40 C, R1/R_a comes out 5.5 % high:
+       attenuation at Vc = 0.1 V rises by 0.17 dB and the law error by up
+       to 0.41 dB, which takes the worst crossing to about 3.55 dB.
+     - serious
+     - Two more rows of contacts drawn beyond the generator's row at each
+       end. The contacts are 4.7 % of the unit at tt, and the unit moves
+       -2.0 % (res low) and +1.0 % (res high) against the body sheet,
+       instead of -5.2 % and +2.8 %.
+     - ``sesvat_cross`` (``att_min`` 3.36 dB at ss_hot_lowres on the
+       extracted core); ``sparam`` at every corner
+   * - 24
+     - With the contacts the shunt must reach 9.3 ohm rather than 10.4 ohm
+       at ss, 85 C, res low, Vc = 1.0 V, the crossing where OTA_mat already
+       ran into its rail.
+     - serious
+     - The contact rows of case 23 bring the target back within 2 %, and
+       the 48-finger shunt leaves OTA_mat regulating at every crossing.
+     - ``loop_mat`` in ``sesvat_cross`` (64.1 degrees worst, extracted
+       core)
+   * - 25
+     - A capacitance extraction misses series resistance in the shunt path,
+       which the shunt's slice does not copy. Each ohm costs about 0.25 dB
+       at Vc = 1.0 V, and 0.5 ohm would take the worst case under 14 dB.
+     - serious
+     - The arms land on one wide plate over the shunt's drain bus, and the
+       shunt's source drops on a metal 4 plate as wide as the row. A
+       resistance extraction recorded once reads 0.05 ohm from mid to the
+       shunt drains and 0.02 ohm from its sources to the vss port. Open:
+       that extraction also gives the shunt's shared diffusion stripes
+       about twice the contact resistance per finger of the one-finger
+       slices (2.6 ohm in all with Magic's 185 ohm per contact). If the
+       kit's device model does not already hold it, R2 at Vc = 1.0 V is
+       about 1.4 ohm high, worth about 0.35 dB less attenuation there,
+       where 0.45 dB of room remains at the worst crossing.
+     - ``make layout-rc``, recorded in the layout note; ``att_max`` at every
+       corner and crossing

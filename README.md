@@ -10,17 +10,27 @@ The RF path is a MOS bridged-T: two 50 ohm res_generic_po arms, an
 nfet_01v8 bridge from input to output and an nfet_01v8 shunt device from the
 arms' midpoint to ground, every gate fed through about 110 kohm of
 res_high_po so that it follows the RF swing. The bridge is two parallel
-segments. The second one's gate sits lower by an amount that grows with Vc,
-so at full attenuation the first segment alone sets R1 with enough overdrive
-to keep its replica in deep triode. Two feedback loops set the gates from DC
-replicas. The linearity loop forces the drop of a half-size replica of the
-bridge to Vc/40 at a current copied from ibias, which makes the bridge
-resistance R1 = 225 ohm per volt and lets it track the arms' sheet
-resistance. The matching loop holds a replica bridged-T scaled by 8 at
-R1·R2 = (50 ohm)². Each replica's gate is offset from the RF device's by n
-times its own mean channel potential, through R_off (fed by a V-to-I that
-sinks d_ref/R_x) and R_soff, so that a device that conducts DC copies one
-that does not.
+segments, 8 and 16 fingers of 2.75 um. The second one's gate sits lower by
+an amount that grows with Vc, so at full attenuation the first segment alone
+sets R1 with enough overdrive to keep its replica in deep triode, while both
+together reach R1 at Vc = 0.1 V within the amplifier's swing at every
+corner. Two feedback loops set the gates from DC replicas. The linearity
+loop forces the drop of a half-size replica of the bridge to Vc/40 at a
+current copied from ibias, which makes the bridge resistance R1 = 225 ohm per
+volt and lets it track the arms' sheet resistance. The matching loop holds a
+replica bridged-T scaled by 8 at R1·R2 = (50 ohm)². Each replica's gate is
+offset from the RF device's by n times its own mean channel potential,
+through R_off (fed by a V-to-I that sinks d_ref/R_x) and R_soff, so that a
+device that conducts DC copies one that does not.
+
+Every arm, replica arm, termination and reference resistor is one 50 ohm
+unit (res_generic_po, 20 x 19.55 um, three rows of 58 contacts at each end),
+so the replica resistors are exactly eight units in series. The model of
+the kit resistor holds only the body, so the netlists carry each unit's
+ends (end poly and contacts, 5.5 % of the unit at tt) as the model's own
+series term at the corner's contact resistance. The core (RF path and both
+replicas) is drawn in Magic with the kit's device generators and is
+simulated from its extraction.
 
 ## Block diagram
 
@@ -59,16 +69,21 @@ The top level is `.subckt sesvat vdd vss en vc ibias rf_in rf_out` in
 
 | cell | file | contents |
 |---|---|---|
-| sesvat_core | `xschem/sesvat_core.sch` | arms, bridge in two segments (8 × 3.25/0.15 um each), shunt (32 × 3.25/0.15 um), gate feeds, linearity replica (N = 2), matching replica (K = 8), centring chain R_offa, R_shift, R_offb, and R_soff |
+| sesvat_core | `xschem/sesvat_core.sch`, drawn in `layout/sesvat_core.tcl` | arms, bridge in two segments (8 and 16 × 2.75/0.15 um), shunt (48 × 2.75/0.15 um), gate feeds, linearity replica (N = 2), matching replica (K = 8), centring chain R_offa, R_shift, R_offb, and R_soff |
 | sesvat_ota_lin | `xschem/sesvat_ota_lin.sch` | two-stage Miller OTA, PMOS input, 0.81 pF with nulling resistor; used for the linearity loop and the V-to-I |
 | sesvat_ota_mat | `xschem/sesvat_ota_mat.sch` | two-stage Miller OTA, 1500 um² input devices for offset, 0.75 pF |
 | sesvat_bias | `xschem/sesvat_bias.sch` | ibias diode, cascoded I_rep and I_m mirrors, OTA biases scheduled from vc, power-down |
 | sesvat_ctrl | `xschem/sesvat_ctrl.sch` | 39:1 divider to d_ref, V-to-I output device and R_x, enable buffers, mute clamps |
 
-Every MOS carries its junction areas, and estimated wire loads stand as
-`cwire_*` capacitors until the core is drawn. Design failures met on the way
-and their fixes are in `doc/notes/`, and the review of the plan is in
-`doc/design_review.rst`.
+Every MOS carries its junction areas. The drawn core is simulated from our
+own capacitance extraction (`make layout`), and the other cells carry
+estimated wire loads as `cwire_*` capacitors. The layout, its matching and
+its resistance check are described in `doc/notes/layout-core.md`, the runs
+where transistors and poly part ways in `doc/crossed_corners.md`, design
+failures met on the way and their fixes in `doc/notes/`, and the reviews of
+the plan in `doc/design_review.rst`.
+
+![sesvat_core layout](doc/sesvat_core_layout.png)
 
 ## Results
 
@@ -115,23 +130,28 @@ offset on the 2.5 mV replica drop, so some parts will exceed 3.5 dB there.
 
 ## Running
 
-The project needs ngspice, xschem, the SKY130 kit under `PDK_ROOT` and the
-sign-off tool `signoff`, with Python 3 and the packages in
-`requirements.txt`. On a fresh machine:
+The project needs ngspice, xschem, Magic, netgen, KLayout, the SKY130 kit
+under `PDK_ROOT` and the sign-off tool `signoff`, with Python 3 and the
+packages in `requirements.txt`. On a fresh machine:
 
 | command | what it does |
 |---|---|
-| `make characterise` | installs the Python packages, netlists the schematics and runs `signoff run signoff/sesvat.toml`, every bench at every corner |
-| `make test` | the same, after the unit tests of the measurement code; this is what CI runs |
+| `make characterise` | installs the Python packages, netlists the schematics, draws and extracts the core, and runs `signoff run` on each configuration: `signoff/sesvat_core.toml` (the drawn core: DRC, LVS, extraction and the core testbench), `signoff/sesvat_cross.toml` (the crossed corners) and `signoff/sesvat.toml` (every locked row at every corner) |
+| `make test` | the unit tests of the measurement code, then the same; this is what CI runs |
 
-The last line of `signoff run` is the verdict. Only `SIGNOFF PASS` is signed
-off. `SIGNOFF OPEN` means that every failing item is listed, with its figure
-and reason, in `signoff/pending`. While designing, `make sim BENCH=main
-CORNER=tt` runs one testbench at one corner.
+The last line of each `signoff run` is its verdict. Only `SIGNOFF PASS` is
+signed off. `SIGNOFF OPEN` means that every failing item is listed, with its
+figure and reason, in `signoff/pending`. While designing, `make sim
+BENCH=main CORNER=tt` runs one testbench at one corner, `make layout`
+redraws the core, `make layout-png` redraws its picture and `make
+layout-rc` repeats the resistance extraction recorded in the layout note.
 
 The testbenches are plain ngspice decks in `benches/`. Each drives the top
 level with 50 ohm ports, vc through 1 kohm, and ibias from an ideal 1.2 V
 over a res_generic_po at the same corner and temperature, its current copied
-into the pin. Figures are extracted from the waveforms by the Python package
-`measure/`, which has its own tests in `tests/`. `signoff/sesvat.limits.toml`
-is a copy of the locked limits, made by `make lock`.
+into the pin. The core testbench (`benches/core.sp`) drives the core alone,
+its gates set from its own replicas by ideal amplifiers. Figures are
+extracted from the waveforms by the Python package `measure/`, which has its
+own tests in `tests/`. `signoff/*.limits.toml` are copies of the locked
+limits, made by `make lock`. Planted faults are patches under
+`tests/faults/`, listed as `[[fault]]` entries of the configurations.

@@ -86,3 +86,52 @@ ff_cold_highres (0.308), the linearity loop margin at ss_hot_lowres
 | tt | 0.217 | 0.637 | 3.15 | 14.62 | 0.13 | -22.3 | 64.7 | 73.9 | 84.3 |
 | tt_cold | 0.250 | 0.686 | 3.08 | 14.59 | 0.17 | -22.4 | 68.5 | 71.3 | 80.9 |
 | tt_hot | 0.203 | 0.595 | 3.23 | 14.58 | 0.16 | -22.0 | 64.0 | 75.0 | 85.3 |
+
+## Drawn core
+
+With the core drawn and simulated from its extraction (the arms and
+replica resistors built from one unit whose end contacts the netlist
+carries), and OTA_mat's new bias, `signoff run signoff/sesvat_cross.toml` on
+commit b84df0a met every row at every crossing. The other cells are
+schematic with estimated wire loads.
+
+| corner | drop ratio | headroom (V) | att 0.1 V (dB) | att 1.0 V (dB) | law (dB) | S11 (dB) | PM lin (deg) | PM mat (deg) | PM V-to-I (deg) |
+|---|---|---|---|---|---|---|---|---|---|
+| ff_cold_highres | 0.307 | 0.882 | 3.06 | 14.45 | 0.30 | -21.2 | 76.3 | 75.1 | 81.3 |
+| ff_hot_highres | 0.255 | 0.834 | 3.22 | 14.60 | 0.16 | -19.0 | 71.0 | 79.3 | 85.2 |
+| ff_hot_lowvdd_highres | 0.255 | 0.634 | 3.23 | 14.59 | 0.17 | -19.0 | 70.9 | 79.1 | 85.1 |
+| ff_hot_lowvdd_lowres | 0.197 | 0.486 | 3.31 | 14.71 | 0.13 | -22.1 | 65.0 | 70.3 | 84.2 |
+| fs_cold | 0.248 | 0.536 | 3.11 | 14.63 | 0.12 | -21.2 | 73.1 | 70.2 | 81.0 |
+| fs_hot | 0.201 | 0.440 | 3.29 | 14.58 | 0.17 | -20.8 | 68.1 | 74.3 | 85.3 |
+| sf_cold | 0.253 | 0.635 | 3.06 | 14.55 | 0.21 | -22.4 | 70.7 | 69.7 | 80.8 |
+| sf_hot | 0.206 | 0.549 | 3.20 | 14.61 | 0.14 | -21.8 | 67.0 | 74.2 | 85.2 |
+| ss_cold_lowres | 0.211 | 0.469 | 3.21 | 14.88 | 0.31 | -18.8 | 66.4 | 64.1 | 80.8 |
+| ss_hot_lowres | 0.170 | 0.310 | 3.36 | 14.76 | 0.20 | -21.3 | 62.9 | 69.6 | 85.5 |
+| tt_cold | 0.250 | 0.686 | 3.08 | 14.59 | 0.17 | -21.7 | 72.0 | 70.0 | 80.9 |
+| tt_hot | 0.203 | 0.595 | 3.23 | 14.63 | 0.13 | -21.3 | 67.5 | 74.4 | 85.3 |
+
+## Bias cell
+
+The bias cell has no testbench of its own. Its shortest whole-circuit
+testbench is `power`, which reads the supply power at Vc = 0.1, 0.55 and
+1.0 V after each loop has settled, so a mirror or schedule that fails shows
+there. We ran it once at every crossing, outside CI, with `signoff sim` of
+a copy of the crossing configuration that adds the bench, on commit
+b84df0a (extracted core, other cells schematic). Every bias branch came up
+and the figures follow the reference current, which rises about 13 % with
+low poly. The power row binds at tt alone.
+
+| corner | Vc = 0.1 V | Vc = 0.55 V | Vc = 1.0 V |
+|---|---|---|---|
+| ss_cold_lowres | 1.091 mW | 1.078 mW | 0.966 mW |
+| ss_hot_lowres | 0.972 mW | 0.963 mW | 0.842 mW |
+| ff_cold_highres | 0.929 mW | 0.917 mW | 0.814 mW |
+| ff_hot_highres | 0.829 mW | 0.815 mW | 0.713 mW |
+| ff_hot_lowvdd_lowres | 0.970 mW | 0.956 mW | 0.840 mW |
+| ff_hot_lowvdd_highres | 0.736 mW | 0.724 mW | 0.634 mW |
+| sf_cold | 0.943 mW | 0.927 mW | 0.821 mW |
+| sf_hot | 0.843 mW | 0.826 mW | 0.725 mW |
+| fs_cold | 0.960 mW | 0.951 mW | 0.858 mW |
+| fs_hot | 0.856 mW | 0.850 mW | 0.749 mW |
+| tt_cold | 1.013 mW | 1.001 mW | 0.893 mW |
+| tt_hot | 0.903 mW | 0.892 mW | 0.780 mW |
