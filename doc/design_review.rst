@@ -312,12 +312,38 @@ specification and the changed plan alone.
      - The arms land on one wide plate over the shunt's drain bus, and the
        shunt's source drops on a metal 4 plate as wide as the row. A
        resistance extraction recorded once reads 0.05 ohm from mid to the
-       shunt drains and 0.02 ohm from its sources to the vss port. Open:
-       that extraction also gives the shunt's shared diffusion stripes
-       about twice the contact resistance per finger of the one-finger
-       slices (2.6 ohm in all with Magic's 185 ohm per contact). If the
-       kit's device model does not already hold it, R2 at Vc = 1.0 V is
-       about 1.4 ohm high, worth about 0.35 dB less attenuation there,
-       where 0.45 dB of room remains at the worst crossing.
+       shunt drains and 0.02 ohm from its sources to the vss port. That
+       extraction also gave the shunt's shared diffusion stripes twice the
+       contact resistance per finger of one-finger slices, worth about
+       1.4 ohm of R2 at Vc = 1.0 V. The slice is therefore one 6-finger
+       device at the row centre, whose stripes are shared as the shunt's
+       are.
      - ``make layout-rc``, recorded in the layout note; ``att_max`` at every
        corner and crossing
+
+Found in the extracted runs
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 18
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 26
+     - With the extracted core, ``main`` reads 0.42 dB of law error at tt
+       and 0.50 dB at ss_cold, against 0.26 and 0.14 dB on the schematic,
+       all of it at Vc = 0.91 V, while ``sparam`` reads at most 0.22 dB.
+       A 2 us run at Vc = 0.91 V, tt, gave 13.74 dB with the -15 dBm tone
+       of ``main`` and 14.00 dB with a -35 dBm tone, with the replica nodes
+       equal to 1 uV in both. The loops are not disturbed, so the
+       attenuation falls with level in the RF path itself. Segment B runs
+       in weak inversion there, where the swing raises its mean
+       conductance.
+     - minor
+     - None yet. The row holds with 0.5 dB to spare at every corner. The
+       datasheet must give attenuation against input level at high Vc.
+     - ``main`` at every corner

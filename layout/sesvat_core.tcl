@@ -293,14 +293,20 @@ set bspecs {
     {Mbrb_3 4 gate_brb rf_in rf_out}
     {Dbr_1 2 vss vss vss}
 }
-# Shunt row: M_sh in six parts of 8 fingers with the six one-finger M_msh
-# slices between them, mirrored about the centre; dummies at the ends.
+# Shunt row: M_sh in six parts of 8 fingers, three on each side of the
+# 6-finger M_msh slice at the centre; dummies at the ends. The slice is one
+# device rather than single fingers spread along the row, because its
+# source and drain stripes must each be shared by two fingers as the
+# shunt's are. One-finger slices see half the contact resistance per finger
+# and would leave the shunt about 1.4 ohm higher than its copy at
+# Vc = 1.0 V, which the capacitance extraction does not show.
 set sspecs {{Dsh_0 2 vss vss vss}}
 for {set k 0} {$k < 3} {incr k} {
-    lappend sspecs [list Msh_$k 8 gate_sh vss mid] [list Mmsh_$k 1 g_mat vss mmid]
+    lappend sspecs [list Msh_$k 8 gate_sh vss mid]
 }
+lappend sspecs {Mmsh_0 6 g_mat vss mmid}
 for {set k 3} {$k < 6} {incr k} {
-    lappend sspecs [list Mmsh_$k 1 g_mat mmid vss] [list Msh_$k 8 gate_sh vss mid]
+    lappend sspecs [list Msh_$k 8 gate_sh vss mid]
 }
 lappend sspecs {Dsh_1 2 vss vss vss}
 

@@ -4,8 +4,8 @@
 kit's own generated devices, draws the straps, buses and taps between them,
 and writes build/layout/sesvat_core.gds and our own extracted netlist
 build/layout/sesvat_core.spice. signoff's drc (Magic and KLayout), lvs (netgen
-matches 31 devices and 18 nets) and pex pass on it. The cell is 320 x 131 um,
-42,101 um² (the first cut was 69,520 um²). The picture is
+matches the devices and nets) and pex pass on it. The cell is 318 x 131 um,
+41,759 um² (the first cut was 69,520 um²). The picture is
 doc/sesvat_core_layout.png (`make layout-png`).
 
 ## Floorplan
@@ -49,9 +49,12 @@ shunt's metal 1 gate risers run down past its source buses to them.
 - Bridge row, mirrored about the centre: dummy, B4, A2, linb4, lina2, A2,
   B4, mbrb1, then M_mbr's one finger at the centre and the mirror image, so
   each replica half and slice shares the bridge's centroid.
-- Shunt row: M_sh in six parts of 8 fingers and M_msh in six one-finger
-  slices, alternating and mirrored, so the slices spread over the whole
-  shunt width. Both rows end in two-finger dummies tied to vss.
+- Shunt row: M_sh in six parts of 8 fingers, three on each side of M_msh,
+  which is one 6-finger device at the row centre, so both share the row's
+  centroid. The slice was first spread as six one-finger devices between
+  the parts. We gathered it because its stripes must be shared by two
+  fingers as the shunt's are (see the resistance check below). Both rows
+  end in two-finger dummies tied to vss.
 - Each replica resistor is a serpentine over two adjacent columns, up four
   rows and down four. Rows are joined end to end by metal 1 straps as wide
   as the unit (about 0.01 ohm a joint), because thin links between distant
@@ -158,10 +161,18 @@ R_mt and 693 ohm for R_ref.
   0.02 ohm (a one-off analysis, not part of the target).
 
 In Magic's view a stripe shared by two fingers of M_sh carries twice the
-current of a one-finger slice's stripe, so per finger the main shunt has
-about twice the contact resistance of its M_msh copy. Whether the model's
-own series resistance already covers these contacts, and so whether the
-slice misses part of the shunt at full drive, is open.
+current of a one-finger slice's stripe. With the slice as six one-finger
+devices, per finger the main shunt had about twice the contact resistance
+of its copy (136 against 68 ohm per finger), so R2 at Vc = 1.0 V would sit
+about 1.4 ohm above its target, worth about 0.35 dB less attenuation, and
+the capacitance extraction does not show it. The slice is now one 6-finger
+device, whose stripes are shared like the 8-finger parts of M_sh: 119
+against 122 ohm per finger by the same count. Whether the kit's device
+model already holds part of this contact resistance is not known here, so
+the figures are the layout's difference, not an absolute error. The RC
+readings above are of the first layout of this cut; after the change the
+arms, replica resistors and the shunt path read the same to 0.1 %
+(`make layout-rc` on the changed script).
 
 ## Node capacitances
 
