@@ -1,13 +1,16 @@
 Design review
 =============
 
-The plan was reviewed twice before circuit work, and the changes that the
-first transistor-level cut made to it once more, each time by reading and
-hand arithmetic only. Each finding below is a failing case worked through the
-plan, with its severity, the change it led to, and the testbench or run of
-``signoff/sesvat.toml`` that shows whether it is fixed. Figures measured on
-the first-cut schematic are in the README's results table and in
-``signoff/pending`` where a row is still missed.
+The plan was reviewed twice before circuit work, the changes that the first
+transistor-level cut made to it once more, the plan for the crossed corners
+and the drawn core a fourth time, and the resized devices and resistor unit
+a fifth time, each time by reading and hand arithmetic only. Each finding
+below is a failing case worked through the plan, with its severity, the
+change it led to, and the testbench or run of the configurations under
+``signoff/`` that shows whether it is fixed. The last table holds a case
+found in the runs on the extracted core rather than by review. Measured
+figures are in the README's results table and in ``signoff/pending`` where
+a row is still missed.
 
 First review
 ------------

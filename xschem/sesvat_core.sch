@@ -22,7 +22,7 @@ C {devices/lab_pin.sym} 40 -330 0 1 {name=l1 lab=rf_in}
 C {devices/lab_pin.sym} 40 -270 0 1 {name=l2 lab=mid}
 T {50 ohm arm: one unit, 20 um wide;
 r adds its two ends, each three rows
-of 58 contacts (layout-core.md)} 70 -260 0 0 0.2 0.2 {}
+of 58 contacts, see the layout note} 70 -260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_generic_po.sym} 40 -120 0 0 {name=R_b W=20 L="19.55 r=\{2*(0.004011*sw_rp1+(rcp1/58)*((0.017048*sw_rp1)*(0.017048*sw_rp1)+3*(0.017048*sw_rp1)*(rcp1/58)+(rcp1/58)*(rcp1/58))/((0.017048*sw_rp1)*(0.017048*sw_rp1)+4*(0.017048*sw_rp1)*(rcp1/58)+3*(rcp1/58)*(rcp1/58)))\}" model=res_generic_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 40 -150 0 1 {name=l3 lab=mid}
 C {devices/lab_pin.sym} 40 -90 0 1 {name=l4 lab=rf_out}

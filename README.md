@@ -87,46 +87,65 @@ the plan in `doc/design_review.rst`.
 
 ## Results
 
-All figures below come from one `signoff run signoff/sesvat.toml` of
-commit 1bceb1c on a clean clone (the CI script), on the schematic with
-estimated wire loads; no layout is drawn yet. The tt column is the typical
-corner, and the worst column gives the worst of the five corners (tt,
-ss_cold, ss_hot, ff_cold, ff_hot) and where it occurs. Mismatch is 30
-fixed-seed samples at tt.
+All figures below come from one run of `.ci/run` on a clean clone of
+commit e85803c, which runs `signoff run` on each configuration. The core is
+simulated from its extraction, with the contacts of its resistor units in
+the netlist, and the other four cells are schematic with estimated wire
+loads. The tt column is the typical corner, and the worst column gives the
+worst of the five locked corners (tt, ss_cold, ss_hot, ff_cold, ff_hot) and
+where it occurs. Mismatch is 30 fixed-seed samples at every corner.
 
 | row | limit | tt | worst (corner) |
 |---|---|---|---|
-| main: law error from power-up, Vc = 0.19, 0.55, 0.91 V | at most 1 dB | 0.23 dB | 0.37 dB (ff_hot) |
-| attenuation at Vc = 0.1 V | at most 3.5 dB | 3.15 dB | 3.29 dB (ss_hot) |
-| attenuation at Vc = 1.0 V | at least 14 dB | 14.67 dB | 14.51 dB (ff_hot) |
-| law error, Vc = 0.19 to 0.91 V | at most 1 dB | 0.08 dB | 0.23 dB (ff_hot) |
-| S11, 50 MHz to 2 GHz | at most -10 dB | -23.2 dB | -19.9 dB (ss_hot) |
-| S11, 50 MHz to 3 GHz (stretch) | at most -10 dB | -19.9 dB | -18.5 dB (ss_hot) |
-| IIP3 at Vc = 0.1 V | at least +5 dBm | +13.2 dBm | +12.2 dBm (ff_hot) |
-| IIP3 at Vc = 0.55 V | at least +5 dBm | +12.5 dBm | +10.8 dBm (ss_hot) |
-| IIP3 at Vc = 1.0 V | at least 0 dBm | +8.1 dBm | +7.0 dBm (ss_hot) |
-| IIP3 at every setting (stretch) | at least +10 dBm | +8.1 dBm | +7.0 dBm (ss_hot), missed |
-| linearity loop phase margin | at least 55 deg | 69.8 deg | 65.8 deg (ff_hot) |
-| matching loop phase margin | at least 55 deg | 75.2 deg | 67.8 deg (ff_cold) |
-| V-to-I loop phase margin (own row) | at least 55 deg | 84.3 deg | 78.9 deg (ff_cold) |
-| settling 1 us after a 0.1 to 1.0 V step | at most 0.2 dB | 0.001 dB | 0.073 dB (ss_hot) |
-| settling 1 us after a 1.0 to 0.1 V step | at most 0.2 dB | 0.033 dB | 0.060 dB (ss_hot) |
-| attenuation sigma at Vc = 0.55 V | at most 0.5 dB | 0.38 dB | |
-| supply power, worst of Vc = 0.1, 0.55, 1.0 V | at most 1.0 mW (tt) | 0.987 mW | |
-| replica drop over overdrive at Vc = 1.0 V (own row) | at most 1/3 | 0.24 | 0.30 (ss_cold) |
+| main: law error from power-up, Vc = 0.19, 0.55, 0.91 V | at most 1 dB | 0.42 dB | 0.49 dB (ss_cold) |
+| attenuation at Vc = 0.1 V | at most 3.5 dB | 3.15 dB | 3.29 dB (ff_hot) |
+| attenuation at Vc = 1.0 V | at least 14 dB | 14.63 dB | 14.55 dB (ss_cold) |
+| law error, Vc = 0.19 to 0.91 V | at most 1 dB | 0.12 dB | 0.22 dB (ff_cold) |
+| S11, 50 MHz to 2 GHz | at most -10 dB | -21.6 dB | -18.8 dB (ss_hot) |
+| S11, 50 MHz to 3 GHz (stretch) | at most -10 dB | -18.2 dB | -16.9 dB (ss_hot) |
+| IIP3 at Vc = 0.1 V | at least +5 dBm | +13.6 dBm | +12.7 dBm (ff_hot) |
+| IIP3 at Vc = 0.55 V | at least +5 dBm | +12.6 dBm | +10.7 dBm (ss_hot) |
+| IIP3 at Vc = 1.0 V | at least 0 dBm | +7.8 dBm | +6.6 dBm (ss_hot) |
+| linearity loop phase margin | at least 55 deg | 69.2 deg | 65.1 deg (ff_hot) |
+| matching loop phase margin | at least 55 deg | 73.5 deg | 65.6 deg (ff_cold) |
+| V-to-I loop phase margin (own row) | at least 55 deg | 84.3 deg | 78.8 deg (ff_cold) |
+| settling 1 us after a 0.1 to 1.0 V step | at most 0.2 dB | 0.001 dB | 0.037 dB (ss_hot) |
+| settling 1 us after a 1.0 to 0.1 V step | at most 0.2 dB | 0.065 dB | 0.066 dB (ss_hot) |
+| attenuation sigma at Vc = 0.55 V, 30 samples a corner | at most 0.5 dB | 0.35 dB | 0.40 dB (ff_cold) |
+| supply power, worst of Vc = 0.1, 0.55, 1.0 V | at most 1.0 mW (tt) | 0.954 mW |  |
+| replica drop over overdrive at Vc = 1.0 V (own row) | at most 1/3 | 0.22 | 0.27 (ss_cold) |
 | model against the transistors | at most 0.5 dB | not built | |
+
+The drawn core passes Magic's and KLayout's DRC and LVS, and its own row
+(`signoff/sesvat_core.toml`, the core alone with its gates set from its own
+replicas by ideal amplifiers) reads:
+
+| row | limit | tt | worst (corner) |
+|---|---|---|---|
+| core alone: law error, Vc = 0.19 to 0.91 V | at most 1 dB | 0.13 dB | 0.20 dB (ff_cold) |
 
 Figures that no row bounds, from the same run:
 
 | figure | tt | worst (corner) |
 |---|---|---|
-| OTA_lin open-loop gain in the loop, lowest over Vc | 85.1 dB | 81.4 dB (ss_hot) |
-| OTA_mat open-loop gain in the loop, lowest over Vc | 84.7 dB | 77.8 dB (ss_hot) |
-| attenuation sigma at Vc = 0.1 V (mean 3.26 dB) | 0.43 dB | |
+| attenuation sigma at Vc = 0.1 V | 0.44 dB | 0.45 dB (ff_cold) |
+| samples over 3.5 dB at Vc = 0.1 V | 9 of 30 | 13 of 30 (ff_hot) |
+| IIP3 at Vc = 1.0 V against the +10 dBm stretch row | +7.8 dBm | +6.6 dBm (ss_hot), missed |
+| core area | 41,759 um² | |
 
-The power row is met with about 1 % of margin, at Vc = 0.1 V where OTA_lin
-runs its largest bias. The spread at Vc = 0.1 V comes mostly from OTA_lin's
-offset on the 2.5 mV replica drop, so some parts will exceed 3.5 dB there.
+At the twelve crossed corners (`signoff/sesvat_cross.toml`, same run) every
+row is met. The tightest figures are the replica drop ratio (0.307 at ff,
+1.9 V, -40 C, high poly), the headroom of the bridge gate (0.31 V at ss,
+1.7 V, 85 C, low poly), attenuation at Vc = 0.1 V (3.36 dB, same corner)
+and the linearity loop's margin (62.9 degrees, same corner). The records
+are in `doc/crossed_corners.md`.
+
+The law error of `main` is larger than that of `sparam`, all of it at
+Vc = 0.91 V, because attenuation there falls by about 0.27 dB at the
+-15 dBm level of `main` (a run at tt, design review case 26). The spread at
+Vc = 0.1 V comes mostly from OTA_lin's offset on the 2.5 mV replica drop, so
+9 to 13 of the 30 samples at each corner exceed 3.5 dB there. This is a
+yield loss that no row bounds (design review case 11).
 
 ## Running
 

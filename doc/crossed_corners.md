@@ -93,7 +93,9 @@ With the core drawn and simulated from its extraction (the arms and
 replica resistors built from one unit whose end contacts the netlist
 carries), and OTA_mat's new bias, `signoff run signoff/sesvat_cross.toml` on
 commit b84df0a met every row at every crossing. The other cells are
-schematic with estimated wire loads.
+schematic with estimated wire loads. The run of `.ci/run` on commit
+e85803c, after the shunt's slice was gathered into one device, gave the
+same worst figures to the third digit.
 
 | corner | drop ratio | headroom (V) | att 0.1 V (dB) | att 1.0 V (dB) | law (dB) | S11 (dB) | PM lin (deg) | PM mat (deg) | PM V-to-I (deg) |
 |---|---|---|---|---|---|---|---|---|---|
