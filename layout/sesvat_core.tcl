@@ -782,5 +782,14 @@ foreach line [split $text "\n"] {
 }
 close $fh
 foreach f [glob -nocomplain sesvat_core_flat.*] { file delete $f }
+
+# Two arms and four replica resistors of 8 units. A unit that the match
+# above misses would lose its ends unseen, so no netlist is left then and
+# signoff fails on the missing file.
+if {$n != 34} {
+    file delete sesvat_core.spice
+    puts "error: $n of 34 resistor units were given their ends; no extracted netlist written"
+    quit -noprompt
+}
 puts "wrote build/layout/sesvat_core.spice: $n resistor units given their ends as r"
 quit -noprompt
