@@ -12,7 +12,7 @@ CONFIGS := signoff/sesvat_core.toml signoff/sesvat_cross.toml signoff/sesvat.tom
 BENCH ?= main
 CORNER ?= tt
 
-.PHONY: all deps netlists sim characterise test unit lock clean layout layout-png layout-rc
+.PHONY: all deps netlists sim characterise test unit lock clean layout layout-png layout-rc model-sweep datasheet datasheet-plots
 
 all: netlists
 
@@ -65,6 +65,38 @@ unit: deps
 test: unit
 	@cat signoff/pending
 	$(MAKE) characterise
+
+# MODEL SWEEP
+# Too long for CI: the model bench at each locked corner, then the model
+# over its whole range from that corner's fit. The record, failures too,
+# is doc/model_sweep.md.
+MODEL_CORNERS := tt ss_cold ss_hot ff_cold ff_hot
+MODEL_RUNS := build/signoff/$(basename $(notdir $(CONFIG))).sim.model/spec/model
+
+model-sweep: netlists layout
+	@rm -rf build/model_sweep && mkdir -p build/model_sweep
+	@status=0; for corner in $(MODEL_CORNERS); do \
+	  signoff sim $(CONFIG) model --corner $$corner || status=1; \
+	  mkdir -p build/model_sweep/$$corner; \
+	  cp -r $(MODEL_RUNS)/$$corner/. build/model_sweep/$$corner/ || status=1; \
+	done; \
+	python3 -m measure.model sweep build/model_sweep doc/model_sweep.md $(MODEL_CORNERS) || status=1; \
+	exit $$status
+
+# DATASHEET
+# The datasheet's own testbenches at tt, then its curves from a whole run
+# (build/signoff/sesvat, left by `signoff run signoff/sesvat.toml`) and
+# these testbenches. Recorded in doc/datasheet.md, not in CI.
+DATASHEET_BENCHES := ds_mute ds_range ds_ibias ds_supply ds_psrr ds_ripple ds_ripple_slow ds_ripple_check ds_level ds_power
+DATASHEET_RUN ?= build/signoff/sesvat
+
+datasheet: deps netlists layout
+	signoff sim doc/datasheet.toml $(DATASHEET_BENCHES) --corner tt -j 2 --out build/datasheet/tt
+	$(MAKE) datasheet-plots
+
+datasheet-plots:
+	python3 -m pip install --quiet -r requirements-doc.txt
+	python3 doc/plot_datasheet.py $(DATASHEET_RUN) build/datasheet/tt
 
 # LOCKED LIMITS
 lock:

@@ -70,6 +70,75 @@ def settle(path, delay=1e-6):
             "drift_db": abs(final - earlier), "settle_db": abs(after - final)}
 
 
+SETTLED_DB = 0.2  # the enable time ends where the output stays this close to final
+LAW_REACH_DB = 2.0  # a final value further from the law than this is no final value
+
+
+def _event(time, supply, enable):
+    """Kind and time of the event that starts one enable run.
+
+    A run whose supply starts below 90 % of its final value is a power-up and
+    starts where the supply reaches 90 %; any other run starts where en
+    crosses half the supply on its way up.
+    """
+    final = float(supply[-1])
+    if final <= 0.0:
+        raise MeasureError("the supply is not up at the end of the run")
+    if supply[0] < 0.9 * final:
+        above = np.nonzero(supply >= 0.9 * final)[0]
+        return "powerup", float(time[above[0]])
+    if enable[0] > 0.5 * final:
+        raise MeasureError("en is already high when the run starts")
+    above = np.nonzero(enable > 0.5 * final)[0]
+    if len(above) == 0:
+        raise MeasureError("en never rises")
+    return "en", float(time[above[0]])
+
+
+def enable(path):
+    """Enable time and the worst excess of the output over its final value, for every run.
+
+    The output is read as attenuation in windows of WINDOW, half a window
+    apart, from the event to the end. The final value is the last window, and
+    it must hold within FINAL_DRIFT_DB over the last FINAL_SPAN.
+    """
+    figures, worst_time, worst_excess = {}, None, None
+    for block in read_blocks(path):
+        time = vector(block, "time")
+        kind, start = _event(time, vector(block, "v(vdd)"), vector(block, "v(en)"))
+        control = vector(block, "v(vc_dac)")
+        if np.ptp(control) > waveform.LEVEL_TOLERANCE:
+            raise MeasureError("the control input moves during an enable run")
+        level = float(np.mean(control))
+        stop = time[-1]
+        if stop < start + FINAL_SPAN + 2 * WINDOW:
+            raise MeasureError("the run ends too soon after the event to give a final value")
+
+        final = _att_at(block, stop - WINDOW, stop)
+        earlier = _att_at(block, stop - FINAL_SPAN - WINDOW, stop - FINAL_SPAN)
+        if abs(final - earlier) > FINAL_DRIFT_DB:
+            raise MeasureError(f"no final value: the attenuation still moves {abs(final - earlier):.3f} dB "
+                               f"over the last {FINAL_SPAN * 1e6:g} us")
+        if abs(final - float(rf.law_db(level))) > LAW_REACH_DB:
+            raise MeasureError(f"the output ends at {final:.2f} dB, far from the law at Vc = {level:.2f} V")
+
+        ends = np.arange(start + WINDOW, stop + 1e-15, WINDOW / 2)
+        att = np.array([_att_at(block, end - WINDOW, end) if end <= stop else final for end in ends])
+        excess = float(max(0.0, np.max(final - att)))
+        away = np.nonzero(np.abs(att - final) > SETTLED_DB)[0]
+        settled = ends[away[-1]] if len(away) else start
+        tag = f"{kind}_vc{round(level * 100):03d}"
+        if f"{tag}_time_us" in figures:
+            raise MeasureError(f"two runs of the same event ({tag})")
+        figures[f"{tag}_time_us"] = (settled - start) * 1e6
+        figures[f"{tag}_excess_db"] = excess
+        worst_time = figures[f"{tag}_time_us"] if worst_time is None else max(worst_time, figures[f"{tag}_time_us"])
+        worst_excess = excess if worst_excess is None else max(worst_excess, excess)
+    figures["enable_time_us"] = worst_time
+    figures["excess_db"] = worst_excess
+    return figures
+
+
 def iip3(path, tone_dbm=-15.0, low=995e6, high=1005e6, window=200e-9):
     """Two-tone IIP3 from the last window of the run, the worse of the two sides."""
     block = _single(path)

@@ -160,6 +160,87 @@ def test_settle_without_step_fails(tmp_path):
         runs.settle(path)
 
 
+# ENABLE
+
+def _enable_block(level, bumps, powerup=False, stop=2.0e-6, mute_until=0.6e-6, drift=0.0):
+    """One enable run: muted until mute_until, then at the law but for (start, stop, dB hotter) bumps."""
+    time = np.arange(0, stop, STEP)
+    supply = 1.8
+    if powerup:
+        vdd = np.minimum(time / 1e-6, 1.0) * supply
+        en = vdd.copy()
+    else:
+        vdd = np.full_like(time, supply)
+        en = np.interp(time, [0, 50e-9, 60e-9], [0, 0, supply])
+    att = np.where(time < mute_until, 60.0, rf.law_db(level)) - drift * time / stop
+    for begin, end, hotter in bumps:
+        att = np.where((time >= begin) & (time < end), att - hotter, att)
+    source = rf.dbm_to_emf(-15.0) * np.sin(2 * np.pi * 1e9 * time)
+    return {"time": time, "v(vdd)": vdd, "v(en)": en, "v(vc_dac)": np.full_like(time, level),
+            "v(src)": source, "v(rf_out)": 10 ** (-att / 20) / 2 * source}
+
+
+def test_enable_known_time_and_excess(tmp_path):
+    path = write(tmp_path / "enable.txt", [_enable_block(0.55, [(1.0e-6, 1.2e-6, 3.0)])])
+    figures = runs.enable(path)
+    assert figures["en_vc055_excess_db"] == pytest.approx(3.0, abs=0.01)
+    assert figures["excess_db"] == pytest.approx(3.0, abs=0.01)
+    assert figures["enable_time_us"] == pytest.approx(1.2 - 0.055, abs=0.025)
+
+
+def test_enable_colder_output_is_no_excess(tmp_path):
+    path = write(tmp_path / "enable.txt", [_enable_block(1.0, [(1.0e-6, 1.2e-6, -3.0)])])
+    figures = runs.enable(path)
+    assert figures["excess_db"] == pytest.approx(0.0, abs=0.01)
+    assert figures["enable_time_us"] == pytest.approx(1.2 - 0.055, abs=0.025)
+
+
+def test_enable_power_up_counts_from_90_percent(tmp_path):
+    path = write(tmp_path / "enable.txt", [_enable_block(1.0, [(1.5e-6, 1.6e-6, 1.0)], powerup=True, stop=2.5e-6)])
+    figures = runs.enable(path)
+    assert figures["powerup_vc100_excess_db"] == pytest.approx(1.0, abs=0.01)
+    assert figures["enable_time_us"] == pytest.approx(1.6 - 0.9, abs=0.025)
+
+
+def test_enable_worst_in_either_order(tmp_path):
+    small = _enable_block(0.1, [(0.8e-6, 0.9e-6, 0.4)], mute_until=0.7e-6)
+    large = _enable_block(1.0, [(1.3e-6, 1.4e-6, 2.0)], mute_until=0.7e-6)
+    first = runs.enable(write(tmp_path / "a.txt", [small, large]))
+    second = runs.enable(write(tmp_path / "b.txt", [large, small]))
+    for figures in (first, second):
+        assert figures["excess_db"] == pytest.approx(2.0, abs=0.01)
+        assert figures["enable_time_us"] == pytest.approx(1.4 - 0.055, abs=0.025)
+        assert figures["en_vc010_excess_db"] == pytest.approx(0.4, abs=0.01)
+
+
+def test_enable_still_moving_at_the_end_fails(tmp_path):
+    path = write(tmp_path / "enable.txt", [_enable_block(0.55, [], drift=0.5)])
+    with pytest.raises(MeasureError):
+        runs.enable(path)
+
+
+def test_enable_stuck_in_mute_fails(tmp_path):
+    path = write(tmp_path / "enable.txt", [_enable_block(0.55, [], mute_until=3e-6)])
+    with pytest.raises(MeasureError):
+        runs.enable(path)
+
+
+def test_enable_without_en_edge_fails(tmp_path):
+    block = _enable_block(0.55, [])
+    block["v(en)"] = np.zeros_like(block["time"])
+    with pytest.raises(MeasureError):
+        runs.enable(write(tmp_path / "enable.txt", [block]))
+
+
+def test_enable_missing_or_garbled_file_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        runs.enable(tmp_path / "absent.txt")
+    garbled = tmp_path / "enable.txt"
+    garbled.write_text(" time v(vdd) v(en)\n 0 1.8\n")
+    with pytest.raises(MeasureError):
+        runs.enable(garbled)
+
+
 # TWO-TONE IIP3
 
 def _two_tone(tmp_path, fundamental, lower, upper):
