@@ -411,7 +411,7 @@ def sweep_summary(rows):
             "s11_3g_all": worst(3e9, 0.0, 1.2)}
 
 
-def sweep_markdown(corners):
+def sweep_markdown(corners, source="an unnamed tree"):
     """corners: [(name, summary or error text, bench figures)] as the recorded results."""
     lines = ["# Model sweep", "",
              "`make model-sweep` writes this file. For each locked corner it runs the `model`",
@@ -421,7 +421,8 @@ def sweep_markdown(corners):
              "figure here that involves the transistors). The model then runs in Icarus over",
              "Vc = 0 to 1.2 V in 0.05 V steps and 10 MHz to 3 GHz, and every other figure below",
              "comes from the model alone. Outside the loop's range the model holds the replica",
-             "drop at the limit that the DC run found.", ""]
+             "drop at the limit that the DC run found.", "",
+             f"The runs below were made from {source}.", ""]
     failed = [(name, result) for name, result, _ in corners if isinstance(result, str)]
     good = [(name, result, bench) for name, result, bench in corners if not isinstance(result, str)]
     if failed:
@@ -471,6 +472,18 @@ def read_figures(path):
     return found
 
 
+def _source():
+    """The commit of the working tree, marked when it holds uncommitted changes."""
+    try:
+        described = subprocess.run(["git", "describe", "--always", "--dirty"], capture_output=True, text=True,
+                                   check=True).stdout.strip()
+    except (OSError, subprocess.CalledProcessError):
+        return "a tree outside git"
+    if described.endswith("-dirty"):
+        return f"commit {described[:-6]} with uncommitted changes"
+    return f"commit {described}"
+
+
 def sweep(folder, out, names=None):
     """The model over its range for each corner folder; returns the number of failed corners."""
     corners = []
@@ -488,7 +501,7 @@ def sweep(folder, out, names=None):
     if not corners:
         raise MeasureError(f"no corner folders in {folder}")
     with open(out, "w") as handle:
-        handle.write(sweep_markdown(corners))
+        handle.write(sweep_markdown(corners, _source()))
     return sum(isinstance(summary, str) for _, summary, _ in corners)
 
 
