@@ -7,8 +7,8 @@ and the drawn core a fourth time, and the resized devices and resistor unit
 a fifth time, each time by reading and hand arithmetic only. Each finding
 below is a failing case worked through the plan, with its severity, the
 change it led to, and the testbench or run of the configurations under
-``signoff/`` that shows whether it is fixed. The last table holds a case
-found in the runs on the extracted core rather than by review. Measured
+``signoff/`` that shows whether it is fixed. The last two tables hold
+cases found in runs on the extracted core rather than by review. Measured
 figures are in the README's results table and in ``signoff/pending`` where
 a row is still missed.
 
@@ -350,3 +350,87 @@ Found in the extracted runs
      - None yet. The row holds with 0.5 dB to spare at every corner. The
        datasheet must give attenuation against input level at high Vc.
      - ``main`` at every corner
+
+Found in the model, enable and datasheet runs
+---------------------------------------------
+
+These cases come from the runs that built the model, the enable testbench
+and the datasheet, on the extracted core with the other cells as
+schematics. The enable cases were worked on in three trials, recorded in
+the enable note; none of them is in the circuit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 18
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 27
+     - After en rises, OTA_lin is biased from nb about 1 us before I_rep
+       arrives through pr (about 9 pF charged by 5.6 uA). It waits at its
+       lower rail, and when I_rep arrives g_lin overshoots to 1.6 V against
+       0.9 V final. The matching replica follows g_lin, so g_mat falls at
+       the same moment. The output passes 5.4 to 6.8 dB over its final
+       value at en rising and 9.8 to 12.2 dB at power-up.
+     - serious
+     - Open after three trials: longer clamps (5.3 dB), a soft start of
+       OTA_lin with a shunt hold timed from I_rep (0.11 to 1.83 dB at four
+       corners, but ``main`` 3.05 dB at ss_hot), and a fast start sensed
+       from the mirrors with an I_rep clamp (0.80 dB at ss_hot, 5.2 dB at
+       ss_cold). The next trial must hold OTA_lin's output stage until its
+       first stage is biased.
+     - ``enable`` (own row ``enable_excess``, open in ``signoff/pending``)
+   * - 28
+     - At power-up the shunt clamp lets go with en_i, before OTA_mat is
+       biased, and its 1/0.5 um device holds g_sh at only 1.3 to 1.4 V
+       against OTA_mat. The shunt is off while the bridge starts.
+     - serious
+     - Part of case 27. A strong shunt hold (8/0.15 um PMOS) released from
+       a copy of the I_rep mirror worked in the second and third trials
+       and should be kept in the next one.
+     - ``enable``
+   * - 29
+     - Any hold that counts from the arrival of I_rep lands after
+       ``main``'s first reading at ss_hot, where I_rep arrives 2.4 us after
+       the supply.
+     - serious for any fix
+     - A start-up path sensed from the mirrors brings I_rep to 1.2 us at
+       ss_hot, and ``main`` read 0.454 dB there with it (third trial).
+     - ``main`` at ss_hot
+   * - 30
+     - 20 mV of supply ripple at 1 MHz moves the attenuation by 0.72 dB
+       peak to peak at Vc = 0.1 V (tt) and 1.03 dB at ss_cold. The bridge
+       gate follows vdd with a gain of 6.8 at 1 MHz, because the linearity
+       loop's supply rejection falls with frequency.
+     - serious for users, no row
+     - None in this cut. The datasheet asks for a quiet supply from about
+       100 kHz to a few MHz. The supply note records the cause.
+     - ``ds_ripple``, ``ds_ripple_check``, ``ds_psrr`` (``make datasheet``)
+   * - 31
+     - At 0 dBm input the attenuation at Vc = 1.0 V is 1.2 dB (tt) to
+       1.5 dB (ss_cold) lower than small-signal, 13.4 dB at tt, under the
+       14 dB of the small-signal row.
+     - minor
+     - None. The rows are small-signal, and IIP3 at Vc = 1.0 V is +6.6 to
+       +7.8 dBm, so this is the expected compression. The datasheet gives
+       attenuation against level.
+     - ``ds_level`` (``make datasheet``)
+   * - 32
+     - After a control step from 0.1 to 1.0 V the attenuation first dips
+       to 2.2 dB, about 1 dB hotter than before the step, for about 60 ns
+       (tt).
+     - minor
+     - None yet. It settles within the 0.2 dB row. The datasheet shows the
+       step response.
+     - ``step_up`` waveform, datasheet plot
+   * - 33
+     - A model with R2 = MATCH · R_ARM² / R1 and one match factor missed
+       the transistors by 0.22 dB at Vc = 0.1 V, because R1 · R2 over
+       R_ARM² moves from 1.14 to 0.97 over the control range.
+     - minor
+     - Fitted series terms in R1 and R2. Their physical cause is not
+       pinned down. The model note records it.
+     - ``model`` at every corner

@@ -25,11 +25,12 @@ def find(folders, bench, name):
     """{corner: [path, ...]} of every copy of file name left by bench, samples in order.
 
     signoff leaves a bench's files in spec/BENCH/CORNER/, and a mismatch
-    sample's in spec/BENCH/CORNER_sample_N/.
+    sample's in spec/BENCH/CORNER_sample_N/. Only the run folder's own spec/
+    is read, because a whole run also keeps its planted faults' runs below it.
     """
     found = {}
     for folder in folders:
-        for path in Path(folder).glob(f"**/spec/{bench}/*/{name}"):
+        for path in Path(folder).glob(f"spec/{bench}/*/{name}"):
             corner, _, sample = path.parent.name.partition("_sample_")
             found.setdefault(corner, []).append((int(sample) if sample else 0, path))
     return {corner: [path for _, path in sorted(paths)] for corner, paths in found.items()}

@@ -85,15 +85,37 @@ the plan in `doc/design_review.rst`.
 
 ![sesvat_core layout](doc/sesvat_core_layout.png)
 
+The datasheet for integrators, with its curves, the figures that no row
+bounds and the known limitations, is [doc/datasheet.md](doc/datasheet.md).
+An xschem symbol of the top level is `xschem/sesvat.sym`.
+
+## Model
+
+`model/sesvat.sv` is a real-number SystemVerilog model of attenuation and
+S11 against control voltage and frequency. It holds the bridged-T with its
+arms, R1(Vc) from the linearity loop's law (the replica drop d_ref = Vc/40
+at I_rep, through the half-size replica), R2 from the matching loop's
+product R1·R2 = R_ARM² with two fitted series terms, the loops' limits
+outside 0.1 to 1.0 V, and three parasitic capacitances (ports, across the
+bridge, at the arms' midpoint). A control voltage or frequency outside 0 to
+1.2 V or 10 MHz to 3 GHz raises its out_of_range flag. The `model`
+testbench (`benches/model.sh`) fits the parameters at each corner from DC
+runs of the whole circuit and the core, and from its two-port at 10 MHz and
+at 1.5 to 3 GHz, then runs the model in Icarus and compares it with the
+whole circuit at 1 GHz over the control sweep, points the fit never sees.
+`make model-sweep` runs the model over its whole range at every corner and
+records the result in `doc/model_sweep.md`.
+
 ## Results
 
 All figures below come from one run of `.ci/run` on a clean clone of
-commit e85803c, which runs `signoff run` on each configuration. The core is
-simulated from its extraction, with the contacts of its resistor units in
-the netlist, and the other four cells are schematic with estimated wire
-loads. The tt column is the typical corner, and the worst column gives the
-worst of the five locked corners (tt, ss_cold, ss_hot, ff_cold, ff_hot) and
-where it occurs. Mismatch is 30 fixed-seed samples at every corner.
+commit fa16a28, with an empty home, which ran `signoff run` on each
+configuration and took 45 minutes. The core is simulated from its
+extraction, with the contacts of its resistor units in the netlist, and the
+other four cells are schematic with estimated wire loads. The tt column is
+the typical corner, and the worst column gives the worst of the five locked
+corners (tt, ss_cold, ss_hot, ff_cold, ff_hot) and where it occurs.
+Mismatch is 30 fixed-seed samples at every corner.
 
 | row | limit | tt | worst (corner) |
 |---|---|---|---|
@@ -113,8 +135,19 @@ where it occurs. Mismatch is 30 fixed-seed samples at every corner.
 | settling 1 us after a 1.0 to 0.1 V step | at most 0.2 dB | 0.065 dB | 0.066 dB (ss_hot) |
 | attenuation sigma at Vc = 0.55 V, 30 samples a corner | at most 0.5 dB | 0.35 dB | 0.40 dB (ff_cold) |
 | supply power, worst of Vc = 0.1, 0.55, 1.0 V | at most 1.0 mW (tt) | 0.954 mW |  |
+| model against the transistors, attenuation at 1 GHz over Vc = 0.1 to 1.0 V | at most 0.5 dB | 0.089 dB | 0.097 dB (ss_cold) |
 | replica drop over overdrive at Vc = 1.0 V (own row) | at most 1/3 | 0.22 | 0.27 (ss_cold) |
-| model against the transistors | at most 0.5 dB | not built | |
+| output over its final value after en rising or power-up (own row) | at most 0.5 dB | 11.9 dB | 12.2 dB (ss_cold), **missed** |
+| enable time to within 0.2 dB of final (own row) | at most 5 us | 1.89 us | 2.19 us (ss_hot) |
+
+`signoff run signoff/sesvat.toml` ends SIGNOFF OPEN, open only on the
+enable excess row, which is listed in `signoff/pending`. Three trials to
+remove the excess are recorded in the enable note (`doc/notes/`), and none
+met the row at both slow corners without breaking `main`, so the circuit is
+unchanged. Until it is fixed, the output passes up to 12 dB hot at power-up
+and up to 7 dB hot at en rising, for about 0.1 us, before it settles. All
+three planted faults were caught in this run: the I_rep mirror and the Vc
+divider tap by the law row, and the gated matching slice by LVS.
 
 The drawn core passes Magic's and KLayout's DRC and LVS, and its own row
 (`signoff/sesvat_core.toml`, the core alone with its gates set from its own
@@ -131,6 +164,7 @@ Figures that no row bounds, from the same run:
 | attenuation sigma at Vc = 0.1 V | 0.44 dB | 0.45 dB (ff_cold) |
 | samples over 3.5 dB at Vc = 0.1 V | 9 of 30 | 13 of 30 (ff_hot) |
 | IIP3 at Vc = 1.0 V against the +10 dBm stretch row | +7.8 dBm | +6.6 dBm (ss_hot), missed |
+| model: bridge ohms per volt of control, fitted | 218.7 | 177.6 to 268.9 over corners |
 | core area | 41,759 um² | |
 
 At the twelve crossed corners (`signoff/sesvat_cross.toml`, same run) every
@@ -145,18 +179,22 @@ Vc = 0.91 V, because attenuation there falls by about 0.27 dB at the
 -15 dBm level of `main` (a run at tt, design review case 26). The spread at
 Vc = 0.1 V comes mostly from OTA_lin's offset on the 2.5 mV replica drop, so
 9 to 13 of the 30 samples at each corner exceed 3.5 dB there. This is a
-yield loss that no row bounds (design review case 11).
+yield loss that no row bounds (design review case 11). The datasheet gives
+the figures that users ask for beyond the rows, among them a sensitivity to
+supply ripple near 1 MHz (design review case 30).
 
 ## Running
 
-The project needs ngspice, xschem, Magic, netgen, KLayout, the SKY130 kit
-under `PDK_ROOT` and the sign-off tool `signoff`, with Python 3 and the
+The project needs ngspice, xschem, Magic, netgen, KLayout, Icarus Verilog,
+the SKY130 kit under `PDK_ROOT` and the sign-off tool `signoff`, with Python 3 and the
 packages in `requirements.txt`. On a fresh machine:
 
 | command | what it does |
 |---|---|
 | `make characterise` | installs the Python packages, netlists the schematics, draws and extracts the core, and runs `signoff run` on each configuration: `signoff/sesvat_core.toml` (the drawn core: DRC, LVS, extraction and the core testbench), `signoff/sesvat_cross.toml` (the crossed corners) and `signoff/sesvat.toml` (every locked row at every corner) |
 | `make test` | the unit tests of the measurement code, then the same; this is what CI runs |
+| `make model-sweep` | the model over Vc from 0 to 1.2 V and 10 MHz to 3 GHz at every corner, recorded in `doc/model_sweep.md` (not in CI) |
+| `make datasheet` | the datasheet's own testbenches at tt and its curves from a whole run (not in CI); `make datasheet-plots` redraws only the curves |
 
 The last line of each `signoff run` is its verdict. Only `SIGNOFF PASS` is
 signed off. `SIGNOFF OPEN` means that every failing item is listed, with its
@@ -170,7 +208,9 @@ level with 50 ohm ports, vc through 1 kohm, and ibias from an ideal 1.2 V
 over a res_generic_po at the same corner and temperature, its current copied
 into the pin. The core testbench (`benches/core.sp`) drives the core alone,
 its gates set from its own replicas by ideal amplifiers. Figures are
-extracted from the waveforms by the Python package `measure/`, which has its
-own tests in `tests/`. `signoff/*.limits.toml` are copies of the locked
+extracted from the waveforms by the Python package `measure/`, which also
+holds the model's fit. Both have their own tests in `tests/`, and
+`model/sesvat_tb.sv` checks the model against closed-form values in Icarus
+from the same tests. `signoff/*.limits.toml` are copies of the locked
 limits, made by `make lock`. Planted faults are patches under
 `tests/faults/`, listed as `[[fault]]` entries of the configurations.

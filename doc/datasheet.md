@@ -112,10 +112,12 @@ The specification binds these rows at every corner, on the extracted core.
 The tt column is the typical corner, and the worst column gives the worst of
 the five locked corners and where it occurs.
 
-Source: one run of the CI job on a clean clone of commit e85803c, which runs
-`signoff run` on each configuration. The core (RF path and replicas) is
-simulated from its extraction, and the other four cells are schematic with
-estimated wire loads. Mismatch is 30 fixed-seed samples at every corner.
+Source: one run of the CI job (`.ci/run`) on a clean clone of commit
+fa16a28, which runs `signoff run` on each configuration. The core (RF path
+and replicas) is simulated from its extraction, and the other four cells
+are schematic with estimated wire loads. Mismatch is 30 fixed-seed samples
+at every corner. The model row compares the model with these same
+transistors.
 
 | row | limit | tt | worst (corner) |
 |---|---|---|---|
@@ -137,7 +139,9 @@ estimated wire loads. Mismatch is 30 fixed-seed samples at every corner.
 | attenuation sigma at Vc = 0.55 V, no trim | at most 0.5 dB | 0.35 dB | 0.40 dB (ff_cold) |
 | supply power, worst of Vc = 0.1, 0.55, 1.0 V | at most 1.0 mW (tt) | 0.954 mW | |
 | replica drop over overdrive at Vc = 1.0 V | at most 1/3 | 0.22 | 0.27 (ss_cold) |
-| model against the extracted transistors | at most 0.5 dB | not built | |
+| model against the extracted transistors, 1 GHz, Vc = 0.1 to 1.0 V | at most 0.5 dB | 0.089 dB | 0.097 dB (ss_cold) |
+| output over its final value after en rising or power-up (own row) | at most 0.5 dB | 11.9 dB | 12.2 dB (ss_cold), missed |
+| enable time to within 0.2 dB of final (own row) | at most 5 us | 1.89 us | 2.19 us (ss_hot) |
 
 IIP3 is read from two -15 dBm tones 10 MHz apart about 1 GHz. The phase
 margins are the worst over Vc = 0.1, 0.55 and 1.0 V with the loop broken at
@@ -146,40 +150,37 @@ its amplifier output.
 ## Curves
 
 The curves are drawn by `doc/plot_datasheet.py` from the files that the
-testbenches write. Unless a caption says otherwise they come from runs of
-`signoff sim` on commit 9eab3aa, whose circuit is that of e85803c, with the
-core simulated from its extraction and the OTAs, bias and control cells from
-their schematics (sesvat_ctrl as committed). We call this state "extracted
-core" below. Each run wrote its files under its own `--out` folder in
-build/datasheet, and `python3 doc/plot_datasheet.py build/datasheet` drew
-the pictures.
+testbenches write. Unless a caption says otherwise they come from the CI
+run of commit fa16a28 that gave the specification table (its folder
+build/signoff/sesvat), with the core simulated from its extraction and the
+OTAs, bias and control cells from their schematics. We call this state
+"extracted core" below. The power curve comes from a `signoff sim` run of
+commit 9eab3aa, whose circuits are those of fa16a28.
 
 ![attenuation against control](datasheet_law.png)
 
 Attenuation at 1 GHz against Vc. Left: the law, the tt points and the band
 of the five locked corners. Right: the distance from the law at each corner,
-with the 1 dB window shaded. Run:
-`signoff sim signoff/sesvat.toml sparam --corner tt,ss_cold,ss_hot,ff_cold,ff_hot`,
-extracted core.
+with the 1 dB window shaded. Run: the CI run, `sparam` at the five
+corners, extracted core.
 
 ![S21 and S11 against frequency](datasheet_sparam.png)
 
 S21 and S11 from 50 MHz to 3 GHz at Vc = 0.1, 0.55 and 1.0 V, tt. Run: the
-same `sparam` run at tt, extracted core.
+CI run, `sparam` at tt, extracted core.
 
 ![IIP3 against control](datasheet_iip3.png)
 
 Two-tone IIP3 against Vc at tt, from -15 dBm tones at 995 and 1005 MHz, with
-the specification's rows and the +10 dBm stretch row. Run:
-`signoff sim signoff/sesvat.toml iip3_min` (and `iip3_mid`, `iip3_max`)
-`--corner tt`, extracted core. The readings are +13.6, +12.6 and +7.8 dBm.
+the specification's rows and the +10 dBm stretch row. Run: the CI run,
+`iip3_min`, `iip3_mid` and `iip3_max` at tt, extracted core. The readings are +13.6, +12.6 and +7.8 dBm.
 
 ![step responses](datasheet_step.png)
 
 Attenuation of a -15 dBm tone at 1 GHz, read over 20 ns windows, for a
 control step from 0.1 to 1.0 V and back at 100 ns, tt. The shaded band is
-0.2 dB about the final value. Run: `signoff sim signoff/sesvat.toml step_up`
-and `step_down` `--corner tt`, extracted core.
+0.2 dB about the final value. Run: the CI run, `step_up` and `step_down`
+at tt, extracted core.
 
 Note that the attenuation first moves the wrong way at each step. After the
 step up it dips to 2.2 dB for about 60 ns, and after the step down it rises
@@ -189,12 +190,19 @@ after the step it is 0.001 dB (up) and 0.065 dB (down) from final. With the
 -15 dBm tone the settled attenuation is 3.40 and 14.33 dB, against 3.15 and
 14.63 dB in the small-signal `sparam` run (see the input level section).
 
+![enable and power-up](datasheet_enable.png)
+
+Attenuation of a -15 dBm tone at 1 GHz, read over 20 ns windows, at
+power-up with en tied to the supply (Vc = 1.0 V) and at en rising with the
+supply up (Vc = 0.55 V), tt. Run: the CI run, `enable` at tt, extracted
+core. Both events pass through states hotter than final before they settle
+(see Enable).
+
 ![mismatch spread](datasheet_mismatch.png)
 
 Attenuation at 1 GHz of 30 fixed-seed mismatch samples at tt, at Vc = 0.55 V
-(the mismatch row) and 0.1 V, with the law and the 3.5 dB row. Run:
-`signoff sim signoff/sesvat.toml mismatch --corner tt --samples 30`,
-extracted core.
+(the mismatch row) and 0.1 V, with the law and the 3.5 dB row. Run: the CI
+run, `mismatch` at tt, extracted core.
 
 ![power against control](datasheet_power.png)
 
@@ -210,14 +218,37 @@ simulate.
 ## Beyond the specification
 
 No row bounds these figures. Most come from the testbenches of
-`doc/datasheet.toml` (`make datasheet`), run with `signoff sim` on the
-extracted core as defined under Curves, at tt and, where the run is short,
-at the four other corners. Each section names its runs.
+`doc/datasheet.toml` (`make datasheet`), run with `signoff sim` on commit
+9eab3aa, whose circuits are those of fa16a28, with the core extracted, at
+tt and, where the run is short, at the four other corners. Each section
+names its runs.
 
 ### Enable
 
-Enable time, from en rising to the attenuation within 0.2 dB of its final
-value: to be filled from the enable bench.
+The `enable` testbench drives a -15 dBm tone at 1 GHz through two events:
+power-up, with vdd and en ramped together from 0 to the supply over 1 us at
+Vc = 1.0 V, and en rising in 10 ns with the supply up at Vc = 0.55 V. The
+enable time runs from en crossing half the supply, or from the supply
+reaching 90 %, to the output staying within 0.2 dB of its final value. The
+excess is the largest rise of the output over its final value after that
+point. Run: the CI run of fa16a28, extracted core.
+
+| corner | power-up time | power-up excess | en time | en excess |
+|---|---|---|---|---|
+| tt | 1.12 us | 11.9 dB | 1.89 us | 6.8 dB |
+| ss_cold | 1.50 us | 12.2 dB | 2.16 us | 5.4 dB |
+| ss_hot | 1.57 us | 11.5 dB | 2.19 us | 6.2 dB |
+| ff_cold | 0.79 us | 9.8 dB | 1.64 us | 6.1 dB |
+| ff_hot | 0.83 us | 11.0 dB | 1.70 us | 6.1 dB |
+
+The IP is settled within 2.2 us of en or of the supply at every corner, but
+on the way the output is not monotonic. While the bias starts, OTA_lin
+overshoots, the bridge conducts harder than its final value and the shunt
+less, so for about 0.1 us the output is up to 12 dB hotter than asked for.
+The project's own row allows 0.5 dB and is missed. Until this is fixed, the
+PA driver must stay off, or its gain low, for 2.5 us after en rises or the
+supply comes up. The cause and three trials to remove it are recorded in
+the enable note.
 
 ### Mute
 
@@ -361,9 +392,9 @@ seeds, extracted core):
 
 The mean at 0.1 V sits 0.13 dB above the nominal circuit's 3.15 dB.
 
-The whole run of commit e85803c reads a sigma of 0.44 to 0.45 dB at
-Vc = 0.1 V and 9 to 13 of 30 samples over 3.5 dB at the five corners (13 at
-ff_hot). The 3.5 dB row is judged at the nominal circuit, where it holds
+The CI run of commit fa16a28 reads a sigma of 0.44 to 0.45 dB at
+Vc = 0.1 V and 9 to 13 of 30 samples over 3.5 dB at the five corners (12 at
+ss_hot, 13 at ff_hot). The 3.5 dB row is judged at the nominal circuit, where it holds
 with 0.21 dB to spare at the worst corner, so it does not catch this yield
 loss.
 
@@ -391,16 +422,35 @@ The picture is under Curves.
   0.72 dB (tt) to 1.03 dB (ss_cold) peak to peak.
 - IIP3 at Vc = 1.0 V is +7.8 dBm at tt and +6.6 dBm at ss_hot, which meets
   the 0 dBm row but misses the +10 dBm stretch row.
-- The CI job runs longer than the specification's aim of 30 minutes. The
-  transient benches dominate: one `step_up` run at tt takes 9.5 minutes on
-  one thread, and each runs at five corners.
+- The CI job runs longer than the specification's aim of 30 minutes (45
+  minutes for the run of fa16a28). The transient benches dominate: one
+  `step_up` run at tt takes 9.5 minutes on one thread, `enable` about as
+  long, and each runs at five corners.
 - The layout's resistance figures (the layout note's RC confirmation) are
   relative. Magic's contact model differs from the kit's, so they compare
   drawn resistors with one unit drawn alone, not with the model.
 - Only the core (RF path and replicas) is drawn. The OTAs, the bias cell and
   the control cell are schematics with estimated wire loads, so their
   parasitics, the area of the IP and its pin placement are still open.
-- The SystemVerilog model is not built, so the model row has no figure.
+- Enable and power-up are not glitch-free. While the bias starts, the
+  output passes up to 12 dB over its final value at power-up and up to
+  7 dB at en rising, for about 0.1 us (see Enable). A PA driver behind the
+  IP must stay off, or its own gain low, until the enable time has passed.
+- A control step from 0.1 to 1.0 V first makes the output about 1 dB
+  hotter for about 60 ns before the attenuation rises (see Curves).
+
+## Model
+
+`model/sesvat.sv` is a real-number SystemVerilog model of attenuation and
+S11 against Vc and frequency, for system simulation of the transmit chain.
+Its parameters are named as in the circuit (the divider ratio, I_rep, the
+replica ratio, the arm resistance, the match factor and three parasitic
+capacitances) and are fitted at each corner by the `model` testbench from
+DC, 10 MHz and 1.5 to 3 GHz runs of the whole circuit. It covers Vc from 0
+to 1.2 V and 10 MHz to 3 GHz, and raises out_of_range outside that. The
+model ignores level dependence, supply ripple, mismatch and transients.
+The model sweep record gives its attenuation and S11 over that whole range
+at every corner (`make model-sweep`).
 
 ## Integration
 

@@ -9,6 +9,8 @@ Vc = 0 to 1.2 V in 0.05 V steps and 10 MHz to 3 GHz, and every other figure belo
 comes from the model alone. Outside the loop's range the model holds the replica
 drop at the limit that the DC run found.
 
+The runs below were made from commit 4c1d867 with uncommitted changes.
+
 ## Return loss
 
 Worst S11 from 50 MHz, with the control setting where it occurs.
