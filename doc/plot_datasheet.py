@@ -67,9 +67,9 @@ def plot_law(folders):
         raise MeasureError(f"no single sparam.txt at {', '.join(missing)}")
     curves = {}
     for corner in CORNERS:
-        sweeps = {datasheet.setting(block): block for block in read_blocks(corners[corner][0])}
+        sweeps = {runs.setting(block): block for block in read_blocks(corners[corner][0])}
         levels = sorted(sweeps)
-        curves[corner] = (np.array(levels), np.array([datasheet.attenuation_at(sweeps[level]) for level in levels]))
+        curves[corner] = (np.array(levels), np.array([runs.attenuation_at(sweeps[level]) for level in levels]))
     levels = curves["tt"][0]
     stack = np.array([np.interp(levels, *curves[corner]) for corner in CORNERS])
     figure, grid = axes(1, 2)
@@ -94,7 +94,7 @@ def plot_law(folders):
 # S-PARAMETERS
 
 def plot_sparam(folders):
-    sweeps = {datasheet.setting(block): block for block in read_blocks(one(folders, "sparam", "sparam.txt"))}
+    sweeps = {runs.setting(block): block for block in read_blocks(one(folders, "sparam", "sparam.txt"))}
     figure, grid = axes(1, 2)
     left, right = grid[0]
     for level in (0.1, 0.55, 1.0):
@@ -139,7 +139,7 @@ def plot_steps(folders):
     for axis, bench in zip(grid[0], ("step_up", "step_down")):
         block = read_blocks(one(folders, bench, "step.txt"))[0]
         time = vector(block, "time")
-        centres, att = datasheet.envelope(time, vector(block, "v(rf_out)"), vector(block, "v(src)"))
+        centres, att = runs.envelope(time, vector(block, "v(rf_out)"), vector(block, "v(src)"))
         axis.plot(centres * 1e6, att)
         final = np.mean(att[-5:])
         axis.axhspan(final - 0.2, final + 0.2, color="0.9", zorder=0)
@@ -160,7 +160,7 @@ def plot_enable(folders):
     top, bottom = grid[:, 0]
     for number, block in enumerate(read_blocks(found[0]), 1):
         time = vector(block, "time")
-        centres, att = datasheet.envelope(time, vector(block, "v(rf_out)"), vector(block, "v(src)"))
+        centres, att = runs.envelope(time, vector(block, "v(rf_out)"), vector(block, "v(src)"))
         level = float(np.mean(vector(block, "v(vc_dac)")))
         line, = top.plot(centres * 1e6, att, linewidth=1, label=f"event {number}, Vc = {level:g} V")
         bottom.plot(time * 1e6, vector(block, "v(en)"), color=line.get_color(), linewidth=1)
@@ -181,9 +181,9 @@ def plot_mismatch(folders):
         raise MeasureError(f"{len(samples)} mismatch samples at tt, more expected")
     values = {0.55: [], 0.1: []}
     for path in samples:
-        sweeps = {datasheet.setting(block): block for block in read_blocks(path)}
+        sweeps = {runs.setting(block): block for block in read_blocks(path)}
         for level in values:
-            values[level].append(datasheet.attenuation_at(sweeps[level]))
+            values[level].append(runs.attenuation_at(sweeps[level]))
     figure, grid = axes(1, 2)
     for axis, level in zip(grid[0], (0.55, 0.1)):
         data = np.array(values[level])

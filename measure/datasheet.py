@@ -1,27 +1,17 @@
 """Figures of the datasheet's own testbenches, and the curves its plots draw."""
 
-import os
 import sys
 
 import numpy as np
 
-from . import cli, rf, tone, waveform
+from . import cli, rf, tone
+from .runs import RF_FREQUENCY, WINDOW, attenuation_at, envelope, plateau_power, setting, tag
 from .wrdata import MeasureError, read_blocks, vector
 
-RF_FREQUENCY = 1e9
-WINDOW = 20e-9  # 20 periods of the 1 GHz tone
 BAND = (50e6, 2e9)
 
 
 # SWEEPS
-
-def setting(block, name="vc_set"):
-    """The one value of a per-sweep constant such as the control setting."""
-    values = np.real(vector(block, name))
-    if np.ptp(values) > 1e-9:
-        raise MeasureError(f"one sweep holds more than one value of {name}")
-    return round(float(values[0]), 6)
-
 
 def by_setting(path, names=("vc_set",)):
     """The blocks of a file keyed by their settings, each key given once."""
@@ -33,19 +23,6 @@ def by_setting(path, names=("vc_set",)):
             raise MeasureError(f"{path} holds two sweeps at {key}")
         found[key] = block
     return found
-
-
-def tag(level):
-    return f"vc{round(level * 100):03d}"
-
-
-def attenuation_at(block, frequency=RF_FREQUENCY):
-    """Insertion loss from an AC sweep at one frequency, interpolated on a log axis."""
-    sweep = np.real(vector(block, "frequency"))
-    if not sweep[0] <= frequency <= sweep[-1]:
-        raise MeasureError(f"the sweep does not reach {frequency:.4g} Hz")
-    loss = rf.attenuation_db(vector(block, "v(rf_out)"), vector(block, "v(src)"))
-    return float(np.interp(np.log(frequency), np.log(sweep), loss))
 
 
 def in_band(block, low=BAND[0], high=BAND[1]):
@@ -145,26 +122,7 @@ def transfer(path, frequencies=(1e5, 1e6)):
     return figures
 
 
-# ENVELOPES
-
-def envelope(time, out, source, window=WINDOW, step=None, start=None, stop=None, frequency=RF_FREQUENCY):
-    """Attenuation of the tone over sliding windows: (window centres, dB)."""
-    time = np.asarray(time, dtype=float)
-    step = window / 2 if step is None else step
-    start = time[0] if start is None else start
-    stop = time[-1] if stop is None else stop
-    edges = np.arange(start, stop - window + 1e-15, step)
-    if len(edges) == 0:
-        raise MeasureError(f"no {window:.3g} s window fits from {start:.4g} to {stop:.4g} s")
-    att = []
-    for edge in edges:
-        out_amplitude = tone.amplitude(time, out, frequency, edge, edge + window)
-        source_amplitude = tone.amplitude(time, source, frequency, edge, edge + window)
-        if out_amplitude <= 0.0 or source_amplitude <= 0.0:
-            raise MeasureError(f"no {frequency:.4g} Hz tone at {edge:.4g} s")
-        att.append(float(rf.attenuation_db(out_amplitude, source_amplitude)))
-    return edges + window / 2, np.array(att)
-
+# SUPPLY RIPPLE
 
 def ripple_frequency(time, supply):
     """Frequency of the supply ripple, from its crossings of its own mean."""
@@ -264,26 +222,20 @@ def level(path, drift_limit=0.02):
 
 def power(path, window=100e-9):
     """Supply power at the end of every control plateau, enabled and muted."""
-    block = read_blocks(path)
-    if len(block) != 1:
-        raise MeasureError(f"{path} holds {len(block)} runs, one expected")
-    block = block[0]
-    time, supply_wave = vector(block, "time"), vector(block, "v(vdd)")
-    drawn = -supply_wave * vector(block, "i(vvdd)")
-    enable = vector(block, "v(en)")
+    blocks = read_blocks(path)
+    if len(blocks) != 1:
+        raise MeasureError(f"{path} holds {len(blocks)} runs, one expected")
+    block = blocks[0]
+    time, supply_wave, enable = vector(block, "time"), vector(block, "v(vdd)"), vector(block, "v(en)")
     figures, muted = {}, None
-    for start, stop, control in waveform.plateaus(time, vector(block, "v(vc_dac)")):
-        inside = (time >= stop - window) & (time <= stop)
-        if stop - start < 2 * window or np.count_nonzero(inside) < 2:
-            raise MeasureError(f"the plateau at {control:.3f} V is too short to read")
-        mean = float(np.trapezoid(drawn[inside], time[inside]) / (time[inside][-1] - time[inside][0])) * 1e3
+    for control, inside, mean in plateau_power(block, window):
         high = enable[inside] > supply_wave[inside] / 2
         if np.all(high):
-            figures[f"power_{tag(control)}_mw"] = mean
+            figures[f"power_{tag(control)}_mw"] = mean * 1e3
         elif not np.any(high):
-            muted = mean if muted is None else max(muted, mean)
+            muted = mean * 1e3 if muted is None else max(muted, mean * 1e3)
         else:
-            raise MeasureError(f"en switches inside the window at {stop:.4g} s")
+            raise MeasureError(f"en switches inside the window at {time[inside][-1]:.4g} s")
     enabled = list(figures.values())
     if not enabled or muted is None:
         raise MeasureError("the run needs plateaus both enabled and muted")
@@ -295,20 +247,19 @@ def power(path, window=100e-9):
 # COMMAND LINE
 
 FIGURES = {
-    "mute": (mute, "mute.txt"),
-    "range": (control_range, "range.txt"),
-    "ibias": (ibias, "ibias.txt"),
-    "supply": (supply, "supply.txt"),
-    "ripple": (ripple, "ripple.txt"),
-    "level": (level, "level.txt"),
-    "power": (power, "dspower.txt"),
-    "transfer": (transfer, "psrr.txt"),
+    "mute": (mute, ["mute.txt"]),
+    "range": (control_range, ["range.txt"]),
+    "ibias": (ibias, ["ibias.txt"]),
+    "supply": (supply, ["supply.txt"]),
+    "ripple": (ripple, ["ripple.txt"]),
+    "level": (level, ["level.txt"]),
+    "power": (power, ["dspower.txt"]),
+    "transfer": (transfer, ["psrr.txt"]),
 }
 
 
 def run(arguments):
-    return cli.run("measure.datasheet", {name: (function, [default]) for name, (function, default) in FIGURES.items()},
-                   arguments)
+    return cli.run("measure.datasheet", FIGURES, arguments)
 
 
 if __name__ == "__main__":

@@ -6,7 +6,7 @@ import sys
 
 import numpy as np
 
-from . import rf
+from . import rf, runs
 from .wrdata import MeasureError, read_blocks, vector
 
 Z0 = rf.Z0
@@ -106,11 +106,8 @@ def read_sweeps(path):
     """{control setting: (frequency, S11, S21)} from an AC file of the sparam harness."""
     sweeps = {}
     for block in read_blocks(path):
-        levels = np.real(vector(block, "vc_set"))
-        if np.ptp(levels) > 0:
-            raise MeasureError(f"{path}: one sweep holds more than one control setting")
         source = vector(block, "v(src)")
-        sweeps[round(float(levels[0]), 6)] = (np.real(vector(block, "frequency")),
+        sweeps[runs.setting(block)] = (np.real(vector(block, "frequency")),
                                               rf.s11(vector(block, "v(rf_in)"), source),
                                               rf.s21(vector(block, "v(rf_out)"), source))
     return sweeps

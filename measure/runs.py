@@ -18,6 +18,25 @@ def _att_at(block, start, stop):
     return float(rf.attenuation_db(out, source))
 
 
+def envelope(time, out, source, window=WINDOW, step=None, start=None, stop=None, frequency=RF_FREQUENCY):
+    """Attenuation of the tone over sliding windows: (window centres, dB)."""
+    time = np.asarray(time, dtype=float)
+    step = window / 2 if step is None else step
+    start = time[0] if start is None else start
+    stop = time[-1] if stop is None else stop
+    edges = np.arange(start, stop - window + 1e-15, step)
+    if len(edges) == 0:
+        raise MeasureError(f"no {window:.3g} s window fits from {start:.4g} to {stop:.4g} s")
+    att = []
+    for edge in edges:
+        out_amplitude = tone.amplitude(time, out, frequency, edge, edge + window)
+        source_amplitude = tone.amplitude(time, source, frequency, edge, edge + window)
+        if out_amplitude <= 0.0 or source_amplitude <= 0.0:
+            raise MeasureError(f"no {frequency:.4g} Hz tone at {edge:.4g} s")
+        att.append(float(rf.attenuation_db(out_amplitude, source_amplitude)))
+    return edges + window / 2, np.array(att)
+
+
 def _single(path):
     blocks = read_blocks(path)
     if len(blocks) != 1:
@@ -35,7 +54,7 @@ def main(path):
             raise MeasureError(f"the plateau at {level:.3f} V is too short to read")
         att = _att_at(block, stop - WINDOW, stop)
         error = abs(att - float(rf.law_db(level)))
-        figures[f"att_vc{round(level * 100):03d}_db"] = att
+        figures[f"att_{tag(level)}_db"] = att
         worst = max(worst, error)
     figures["att_err_db"] = worst
     return figures
@@ -122,17 +141,17 @@ def enable(path):
         if abs(final - float(rf.law_db(level))) > LAW_REACH_DB:
             raise MeasureError(f"the output ends at {final:.2f} dB, far from the law at Vc = {level:.2f} V")
 
-        ends = np.arange(start + WINDOW, stop + 1e-15, WINDOW / 2)
-        att = np.array([_att_at(block, end - WINDOW, end) if end <= stop else final for end in ends])
+        centres, att = envelope(time, vector(block, "v(rf_out)"), vector(block, "v(src)"), start=start, stop=stop)
+        ends = centres + WINDOW / 2
         excess = float(max(0.0, np.max(final - att)))
         away = np.nonzero(np.abs(att - final) > SETTLED_DB)[0]
         settled = ends[away[-1]] if len(away) else start
-        tag = f"{kind}_vc{round(level * 100):03d}"
-        if f"{tag}_time_us" in figures:
-            raise MeasureError(f"two runs of the same event ({tag})")
-        figures[f"{tag}_time_us"] = (settled - start) * 1e6
-        figures[f"{tag}_excess_db"] = excess
-        worst_time = figures[f"{tag}_time_us"] if worst_time is None else max(worst_time, figures[f"{tag}_time_us"])
+        event = f"{kind}_{tag(level)}"
+        if f"{event}_time_us" in figures:
+            raise MeasureError(f"two runs of the same event ({event})")
+        figures[f"{event}_time_us"] = (settled - start) * 1e6
+        figures[f"{event}_excess_db"] = excess
+        worst_time = figures[f"{event}_time_us"] if worst_time is None else max(worst_time, figures[f"{event}_time_us"])
         worst_excess = excess if worst_excess is None else max(worst_excess, excess)
     figures["enable_time_us"] = worst_time
     figures["excess_db"] = worst_excess
@@ -153,36 +172,49 @@ def iip3(path, tone_dbm=-15.0, low=995e6, high=1005e6, window=200e-9):
     return {"iip3_low_dbm": sides[0], "iip3_high_dbm": sides[1], "iip3_dbm": min(sides)}
 
 
-def power(path, window=100e-9):
-    """Worst supply power over the control plateaus, from the end of each."""
-    block = _single(path)
+def plateau_power(block, window=100e-9):
+    """(control, samples read, mean supply power in W) over the last window of every control plateau."""
     time = vector(block, "time")
     drawn = -vector(block, "v(vdd)") * vector(block, "i(vvdd)")
-    figures, worst = {}, None
+    readings = []
     for start, stop, level in waveform.plateaus(time, vector(block, "v(vc_dac)")):
         inside = (time >= stop - window) & (time <= stop)
         if stop - start < 2 * window or np.count_nonzero(inside) < 2:
             raise MeasureError(f"the plateau at {level:.3f} V is too short to read")
         mean = float(np.trapezoid(drawn[inside], time[inside]) / (time[inside][-1] - time[inside][0]))
-        figures[f"power_vc{round(level * 100):03d}_mw"] = mean * 1e3
+        readings.append((level, inside, mean))
+    return readings
+
+
+def power(path, window=100e-9):
+    """Worst supply power over the control plateaus, from the end of each."""
+    figures, worst = {}, None
+    for level, _, mean in plateau_power(_single(path), window):
+        figures[f"power_{tag(level)}_mw"] = mean * 1e3
         worst = mean if worst is None else max(worst, mean)
     figures["power_mw"] = worst * 1e3
     return figures
 
 
-def _att_1ghz(block):
-    frequency = np.real(vector(block, "frequency"))
-    if not frequency[0] <= RF_FREQUENCY <= frequency[-1]:
-        raise MeasureError("the sweep does not reach 1 GHz")
+def attenuation_at(block, frequency=RF_FREQUENCY):
+    """Insertion loss of an AC sweep at one frequency, interpolated on a log axis."""
+    sweep = np.real(vector(block, "frequency"))
+    if not sweep[0] <= frequency <= sweep[-1]:
+        raise MeasureError(f"the sweep does not reach {frequency:.4g} Hz")
     att = rf.attenuation_db(vector(block, "v(rf_out)"), vector(block, "v(src)"))
-    return float(np.interp(np.log(RF_FREQUENCY), np.log(frequency), att))
+    return float(np.interp(np.log(frequency), np.log(sweep), att))
 
 
-def _control(block):
-    levels = np.real(vector(block, "vc_set"))
-    if np.ptp(levels) > 0:
-        raise MeasureError("one sweep holds more than one control setting")
-    return round(float(levels[0]), 6)
+def setting(block, name="vc_set"):
+    """The one value of a per-sweep constant such as the control setting."""
+    values = np.real(vector(block, name))
+    if np.ptp(values) > 0:
+        raise MeasureError(f"one sweep holds more than one value of {name}")
+    return round(float(values[0]), 6)
+
+
+def tag(level):
+    return f"vc{round(level * 100):03d}"
 
 
 LAW_POINTS = [round(0.19 + 0.08 * k, 2) for k in range(10)]
@@ -193,12 +225,12 @@ def sparam(path):
     """Attenuation at 1 GHz, its distance from the law, and the worst S11, over the control sweep."""
     sweeps = {}
     for block in read_blocks(path):
-        sweeps[_control(block)] = block
+        sweeps[setting(block)] = block
     missing = [level for level in sorted(set(LAW_POINTS + S11_POINTS)) if level not in sweeps]
     if missing:
         raise MeasureError(f"no sweep at Vc = {', '.join(f'{level:.2f}' for level in missing)} V")
 
-    att = {level: _att_1ghz(block) for level, block in sweeps.items()}
+    att = {level: attenuation_at(block) for level, block in sweeps.items()}
     law_error = max(abs(att[level] - float(rf.law_db(level))) for level in LAW_POINTS)
 
     def worst_s11(top):
@@ -219,11 +251,11 @@ def sparam(path):
 
 def mismatch(path):
     """Attenuation at 1 GHz at Vc = 0.55 V (the row) and at 0.1 V (for the datasheet)."""
-    sweeps = {_control(block): block for block in read_blocks(path)}
+    sweeps = {setting(block): block for block in read_blocks(path)}
     for level in (0.55, 0.1):
         if level not in sweeps:
             raise MeasureError(f"no sweep at Vc = {level} V")
-    return {"att_db": _att_1ghz(sweeps[0.55]), "att_vc010_db": _att_1ghz(sweeps[0.1])}
+    return {"att_db": attenuation_at(sweeps[0.55]), "att_vc010_db": attenuation_at(sweeps[0.1])}
 
 
 def loop(voltage_path, current_path):
@@ -233,15 +265,15 @@ def loop(voltage_path, current_path):
         raise MeasureError(f"{len(voltage_runs)} voltage and {len(current_runs)} current injections")
     figures, margins, gains = {}, [], []
     for voltage, current in zip(voltage_runs, current_runs):
-        level = _control(voltage)
-        if _control(current) != level:
+        level = setting(voltage)
+        if setting(current) != level:
             raise MeasureError("the two injections were run at different control settings")
         frequency = np.real(vector(voltage, "frequency"))
         gain = loopgain.tian(vector(voltage, "drive"), vector(voltage, "load"), vector(current, "probe"))
         margin, crossover = loopgain.phase_margin(frequency, gain)
         amplifier = abs(vector(voltage, "drive")[0] / (vector(voltage, "inp")[0] - vector(voltage, "inn")[0]))
-        tag = f"vc{round(level * 100):03d}"
-        figures[f"pm_{tag}_deg"], figures[f"fc_{tag}_hz"] = margin, crossover
+        name = tag(level)
+        figures[f"pm_{name}_deg"], figures[f"fc_{name}_hz"] = margin, crossover
         margins.append(margin)
         gains.append(float(rf.db(amplifier)))
     figures["pm_deg"] = min(margins)

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from measure import datasheet, rf
+from measure import datasheet, rf, runs
 from measure.wrdata import MeasureError
 from wrfile import write
 
@@ -114,7 +114,7 @@ def test_envelope_follows_a_step():
     time = np.arange(0, 200e-9, STEP)
     gain = np.where(time < 100e-9, loss(3.0), loss(14.0)) / 2
     source = 0.1 * np.sin(2 * np.pi * 1e9 * time)
-    centres, att = datasheet.envelope(time, gain * source, source)
+    centres, att = runs.envelope(time, gain * source, source)
     assert att[0] == pytest.approx(3.0, abs=1e-6)
     assert att[-1] == pytest.approx(14.0, abs=1e-6)
     assert np.all(np.diff(att) >= -1e-9)
