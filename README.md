@@ -102,7 +102,8 @@ bridge, at the arms' midpoint). A control voltage or frequency outside 0 to
 testbench (`benches/model.sh`) fits the parameters at each corner from DC
 runs of the whole circuit and the core, and from its two-port at 10 MHz and
 at 1.5 to 3 GHz, then runs the model in Icarus and compares it with the
-whole circuit at 1 GHz over the control sweep, points the fit never sees.
+whole circuit over the control sweep at 1 GHz, a frequency that the fit
+never sees (it uses the same control settings at other frequencies).
 `make model-sweep` runs the model over its whole range at every corner and
 records the result in `doc/model_sweep.md`.
 
