@@ -21,29 +21,29 @@ vsweep gsweep 0 0
 vbp bp 0 1m
 vbn bn 0 -1m
 vbrep brep 0 2m
-xbr bp bn 0 gsweep gsweep 0 0 brep 0 0 sesvat_core
+xbr bp bn 0 gsweep gsweep 0 0 brep_f 0 0 brep 0 sesvat_core
 
 * SHUNT
 vsh sp 0 1m
-xsh sp sp 0 0 0 gsweep gsweep 0 0 0 sesvat_core
+xsh sp sp 0 0 0 gsweep gsweep 0 0 0 0 0 sesvat_core
 
 * LINEARITY LOOPS AT VC = 1.0 AND 0.1 V
 * Ideal amplifier and currents; I_off is d_ref across a kit R_x as in the V-to-I.
 vdmax dmax 0 25m
-elin_max glin_max 0 rep_max dmax 1e5
+elin_max glin_max 0 rep_s_max dmax 1e5
 frep_max 0 rep_max vsense {krep}
 xrx_max dmax xmax 0 sky130_fd_pr__res_high_po w=1.41 l=85.6
 vx_max xmax 0 0
 foff_max gbr_max 0 vx_max 1
-xlin_max 0 0 0 glin_max gbr_max 0 0 rep_max 0 0 sesvat_core
+xlin_max 0 0 0 glin_max gbr_max 0 0 rep_max 0 0 rep_s_max 0 sesvat_core
 
 vdmin dmin 0 2.5m
-elin_min glin_min 0 rep_min dmin 1e5
+elin_min glin_min 0 rep_s_min dmin 1e5
 frep_min 0 rep_min vsense {krep}
 xrx_min dmin xmin 0 sky130_fd_pr__res_high_po w=1.41 l=85.6
 vx_min xmin 0 0
 foff_min gbr_min 0 vx_min 1
-xlin_min 0 0 0 glin_min gbr_min 0 0 rep_min 0 0 sesvat_core
+xlin_min 0 0 0 glin_min gbr_min 0 0 rep_min 0 0 rep_s_min 0 sesvat_core
 
 vnom iref_nom 0 {iref_tt}
 .nodeset v(glin_max)=0.9 v(gbr_max)=0.9 v(rep_max)=25m v(glin_min)=1.4 v(gbr_min)=1.4 v(rep_min)=2.5m
@@ -59,7 +59,7 @@ let r2_target = 2500 / 225 * scale
 let g_br_max_v = v(gbr_min)
 let lin_headroom_v = v(vdd) - v(glin_min)
 let lin_gate = v(glin_max)
-let lin_drop = v(rep_max)
+let lin_drop = v(rep_s_max)
 
 dc vsweep 0 2.5 2m
 let vg = v(gsweep)

@@ -8,7 +8,7 @@ vsrc src 0 0
 
 .control
 set num_threads=1
-save v(xdut.g_lin) v(xdut.xloops.g_br) v(xdut.g_mat) v(xdut.xloops.g_sh) v(xdut.xloops.rep) v(xdut.xloops.d_ref) v(xdut.xloops.mrep) v(xdut.xloops.mref)
+save v(xdut.g_lin) v(xdut.xloops.g_br) v(xdut.g_mat) v(xdut.xloops.g_sh) v(xdut.xloops.rep_s) v(xdut.xloops.d_ref) v(xdut.xloops.mrep) v(xdut.xloops.mref)
 set wr_singlescale
 set wr_vecnames
 set appendwrite
@@ -21,7 +21,7 @@ foreach level 0.1 0.55 1.0
   let g_br = v(xdut.xloops.g_br)
   let g_mat = v(xdut.g_mat)
   let g_sh = v(xdut.xloops.g_sh)
-  let rep = v(xdut.xloops.rep)
+  let rep = v(xdut.xloops.rep_s)
   let d_ref = v(xdut.xloops.d_ref)
   let mrep = v(xdut.xloops.mrep)
   let mref = v(xdut.xloops.mref)

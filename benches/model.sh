@@ -34,7 +34,7 @@ cat > model_arms.sp <<DECK
 vvdd vdd 0 {vdd}
 iarm 0 rf_in dc 1m
 vout rf_out 0 0
-xcore rf_in rf_out 0 0 0 0 0 0 0 0 sesvat_core
+xcore rf_in rf_out 0 0 0 0 0 0 0 0 0 0 sesvat_core
 .control
 set num_threads=1
 set wr_singlescale
@@ -71,7 +71,7 @@ foreach level $levels
   alter vvc dc = \$level
   op
   let vc_set = \$level
-  wrdata dc.txt vc_set v(vc) v(xdut.xloops.d_ref) v(xdut.xloops.rep)
+  wrdata dc.txt vc_set v(vc) v(xdut.xloops.d_ref) v(xdut.xloops.rep_s)
   ac lin 2 10meg 20meg
   let vc_set = real(frequency) * 0 + \$level
   wrdata low.txt vc_set v(src) v(rf_in) v(rf_out)
@@ -83,7 +83,7 @@ foreach level $dc_only
   alter vvc dc = \$level
   op
   let vc_set = \$level
-  wrdata dc.txt vc_set v(vc) v(xdut.xloops.d_ref) v(xdut.xloops.rep)
+  wrdata dc.txt vc_set v(vc) v(xdut.xloops.d_ref) v(xdut.xloops.rep_s)
 end
 .endc
 .end

@@ -48,6 +48,19 @@ foreach {corner par rescap} {
         $corner $body $ends [expr {100.0 * $ends / ($body + $ends)}] [expr {$body + $ends}]]
 }
 
+# Body capacitance of the unit. The kit models res_generic_po as a bare
+# resistor, and Magic gives the body under the resistor marker no
+# capacitance, so the extracted netlist adds it. Area and sidewall values
+# are the kit's own for poly over field oxide (crpf_precision, which its
+# parasitic cap_p2ps model also uses, and crpfsw_precision_16_2 along the
+# two long edges), at the typical cap corner.
+set rescap $pdk_tech/combined/rescap/res_typical__cap_typical.spice
+set CAREA [kit_value $rescap {crpf_precision = ([0-9.e+-]+)}]
+set CSIDE [kit_value $rescap {crpfsw_precision_16_2 = ([0-9.e+-]+)}]
+set CBODY [expr {($RW * $RL * $CAREA + 2.0 * $RL * $CSIDE * 1e6) * 1e3}]
+puts [format "BODY CAPACITANCE of the unit: %.1f fF (%.1f fF area, %.1f fF sidewall), half at each end" \
+    $CBODY [expr {$RW * $RL * $CAREA * 1e3}] [expr {2.0 * $RL * $CSIDE * 1e9}]]
+
 foreach f [glob -nocomplain *.mag *.ext] { file delete $f }
 load sesvat_core
 units microns
@@ -278,8 +291,8 @@ set bspecs {
     {Dbr_0 2 vss vss vss}
     {Mbrb_0 4 gate_brb rf_in rf_out}
     {Mbra_0 2 gate_bra rf_in rf_out}
-    {Mlinb_0 4 tapb vss rep}
-    {Mlina_0 2 g_lin vss rep}
+    {Mlinb_0 4 tapb lin_vss rep_s}
+    {Mlina_0 2 g_lin lin_vss rep_s}
     {Mbra_1 2 gate_bra rf_in rf_out}
     {Mbrb_1 4 gate_brb rf_in rf_out}
     {Mmbrb_0 1 tapb mrep mout}
@@ -287,8 +300,8 @@ set bspecs {
     {Mmbrb_1 1 tapb mout mrep}
     {Mbrb_2 4 gate_brb rf_in rf_out}
     {Mbra_2 2 gate_bra rf_in rf_out}
-    {Mlina_1 2 g_lin vss rep}
-    {Mlinb_1 4 tapb vss rep}
+    {Mlina_1 2 g_lin lin_vss rep_s}
+    {Mlinb_1 4 tapb lin_vss rep_s}
     {Mbra_3 2 gate_bra rf_in rf_out}
     {Mbrb_3 4 gate_brb rf_in rf_out}
     {Dbr_1 2 vss vss vss}
@@ -408,10 +421,11 @@ rect m3 [column_x L 5] [lindex $yvss 0] [expr {[column_x R 5] + $RW}] [lindex $y
 set ybr [expr {$ytop + $STRAP - 8.3}]
 set bsd [dict create rf_out [list [expr {$ybr + 5.3}] [expr {$ybr + 8.3}]]]
 set y [expr {$ybr - 1.9}]
-foreach net {vss rep mout mrep} {
-    dict set bsd $net [list [expr {$y - 0.6}] $y]
-    set y [expr {$y - 1.0}]
+foreach {net h} {lin_vss 0.75 rep_s 0.75 mout 0.6 mrep 0.6} {
+    dict set bsd $net [list [expr {$y - $h}] $y]
+    set y [expr {$y - $h - 0.3}]
 }
+set y [expr {$ybr - 5.9}]
 dict set bsd rf_in [list [expr {$y - 3.0}] $y]
 set yarm_top [expr {$y - 5.5}]
 set yarm [expr {$yarm_top - $RU}]
@@ -423,8 +437,32 @@ set ssd [dict create \
 
 set bx0 [expr {$XC - $bw / 2.0}]
 lassign [nfet_row $bspecs $bx0 $ybr] bstripes brisers bx1
-stripes_to_buses $bstripes $ybr $bsd
+set dstripes {}
+set rstripes {}
+foreach s $bstripes {
+    if {[lindex $s 1] eq "vss"} {
+        lappend dstripes $s
+    } else {
+        lappend rstripes $s
+    }
+}
+stripes_to_buses $rstripes $ybr $bsd
 set bring [tap_ring $bx0 $bx1 $ybr -1]
+# The dummies' stripes drop onto the ring's first metal, because the bus
+# under the row that once took them is now the replica's own source bus.
+foreach {first last} {0 2 end-2 end} {
+    set xf [lindex $dstripes $first 0]
+    set xl [lindex $dstripes $last 0]
+    foreach s [lrange $dstripes $first $last] {
+        set xc [lindex $s 0]
+        rect m1 [expr {$xc-0.13}] [expr {$ybr+0.515}] [expr {$xc+0.13}] [expr {$ybr+3.115}]
+        rect via1 [expr {$xc-0.13}] [expr {$ybr+0.6}] [expr {$xc+0.13}] [expr {$ybr+3.03}]
+        rect m2 [expr {$xc-0.14}] [expr {$ybr-1.035}] [expr {$xc+0.14}] [expr {$ybr+3.115}]
+        rect via1 [expr {$xc-0.13}] [expr {$ybr-0.945}] [expr {$xc+0.13}] [expr {$ybr-0.685}]
+    }
+    rect m1 [expr {$xf-0.2}] [expr {$ybr-1.035}] [expr {$xl+0.2}] [expr {$ybr-0.595}]
+    rect m2 [expr {$xf-0.2}] [expr {$ybr-1.035}] [expr {$xl+0.2}] [expr {$ybr-0.595}]
+}
 set y [expr {$ybr + 8.9}]
 set bg {}
 foreach net {vss gate_bra gate_brb g_lin tapb tapa g_br} {
@@ -492,15 +530,13 @@ proc riser {x y1 y2} {
 proc mid_of {bus} {
     return [expr {([lindex $bus 0] + [lindex $bus 1]) / 2.0}]
 }
-dict for {net yy} $bsd {
-    lassign $yy yb yt
-    if {$net in {rf_in rf_out}} continue
+foreach net {mout mrep} {
+    lassign [dict get $bsd $net] yb yt
     set x1 [expr {$bx0 - 0.5}]
     set x2 [expr {$bx1 + 0.5}]
     switch $net {
-        mrep - vss {set x2 [expr {[set x_$net] + 0.5}]}
+        mrep {set x2 [expr {$x_mrep + 0.5}]}
         mout {set x1 [expr {$x_mout - 0.5}]}
-        rep {set x1 [expr {$xlr - 1.0}]}
     }
     rect m3 $x1 $yb $x2 $yt
 }
@@ -515,8 +551,10 @@ riser $x_mmid [mid_of $ymmid] [mid_of [dict get $ssd mmid]]
 via3_at $x_mmid [mid_of $ymmid]
 via3_at $x_mmid [mid_of [dict get $ssd mmid]]
 
+# mrep crosses under the replica's vss plate on third metal
 riser $x_mrep -1.15 [mid_of [dict get $bsd mrep]]
-rect m4 [expr {$x_mrep - 0.5}] -2.0 [expr {$xmrep + 1.0}] -0.3
+rect m3 [expr {$x_mrep - 0.5}] -2.0 [expr {$xmrep + 1.0}] -0.3
+rect via3 [expr {$x_mrep - 0.4}] -1.3 [expr {$x_mrep + 0.4}] -0.4
 via3_at $x_mrep [mid_of [dict get $bsd mrep]]
 riser $x_mout -1.15 [mid_of [dict get $bsd mout]]
 rect m4 [expr {$xmout2 - 1.0}] -2.0 [expr {$x_mout + 0.5}] -0.3
@@ -544,10 +582,73 @@ set vy_bg [expr {[lindex [dict get $bg vss] 0] + 0.215}]
 set vy_bring [expr {[lindex $bring 2] + 0.485}]
 riser $x_vss [mid_of $yvss] $vy_bg
 via3_at $x_vss [mid_of $yvss]
-via3_at $x_vss [mid_of [dict get $bsd vss]]
 rect m1 [expr {[lindex $bring 1] - 0.5}] [expr {$vy_bring - 0.145}] [expr {$x_vss - 0.6}] [expr {$vy_bring + 0.145}]
 land $x_vss $vy_bring m1
 land $x_vss $vy_bg m2
+
+# LINEARITY REPLICA FORCE AND SENSE
+# The replica's drains take the rep_s bus and its sources a vss bus of
+# their own, both running from the left half of the replica to the right
+# half. The sense taps sit on these buses midway between the halves, in
+# the gaps beside M_mbr, where the bus drop to one half cancels the drop to
+# the other, and leave on first metal under the stripes. I_rep comes in
+# at the left end of rep_s through R_frep and returns at the right end of
+# the vss bus onto a plate. R_frep and R_sg are what keep rep, rep_s, rep_g
+# and vss four nets. Kit metal resistors would do it with less area, but
+# Magic's resistance extraction crashes on them.
+set lin_x {}
+set mbr_x {}
+foreach s $rstripes {
+    switch [lindex $s 1] {
+        rep_s - lin_vss { lappend lin_x [lindex $s 0] }
+        mrep - mout { lappend mbr_x [lindex $s 0] }
+    }
+}
+set xlin1 [expr {[tcl::mathfunc::min {*}$lin_x] - 0.3}]
+set xlin2 [expr {[tcl::mathfunc::max {*}$lin_x] + 0.3}]
+set xtap_s [expr {([lindex $mbr_x 1] + [lindex $mbr_x 2]) / 2.0}]
+set xtap_g [expr {([lindex $mbr_x 3] + [lindex $mbr_x 4]) / 2.0}]
+lassign [dict get $bsd rep_s] ysb yst
+lassign [dict get $bsd lin_vss] ygb ygt
+set ys [expr {($ysb + $yst) / 2.0}]
+set yg [expr {($ygb + $ygt) / 2.0}]
+
+# separating resistors, low in the left channel beside the shunt ring
+set SW 8.0
+set SL 1.65
+set SX [expr {$SL + 4.3}]
+set xsr [expr {[column_x L 0] + $RW + 0.5}]
+set ysg [expr {[lindex [dict get $ssd mid] 0] - 0.4 - $SW}]
+set yfr [expr {$ysg - 0.6 - $SW}]
+device sky130_fd_pr__res_generic_po R_sg $xsr $ysg [list w $SW l $SL guard 0] 1
+device sky130_fd_pr__res_generic_po R_frep $xsr $yfr [list w $SW l $SL guard 0] 1
+set xdg [expr {$xsr + $SX - 0.45}]
+set xds [expr {$xdg - 0.7}]
+
+# force
+rect m3 [expr {$xds - 0.8}] $ysb $xlin2 $yst
+rect m2 [expr {$xds - 0.8}] [expr {$yfr + 0.6}] [expr {$xds + 0.2}] $yst
+rect via2 [expr {$xds - 0.7}] [expr {$ysb + 0.1}] [expr {$xds + 0.1}] [expr {$yst - 0.1}]
+rect via1 [expr {$xds - 0.7}] [expr {$yfr + 0.7}] [expr {$xds + 0.1}] [expr {$yfr + 2.7}]
+set xc0 [column_x R 0]
+# Beyond the row the link widens down to just above the mrep bus.
+set ylink [expr {[lindex [dict get $bsd mrep] 1] + 0.35}]
+rect m3 $xlin1 $ygb [expr {$bx1 + 0.8}] $ygt
+rect m3 [expr {$bx1 + 0.8}] $ylink [expr {$xc0 + $RW}] $ygt
+rect m4 $xc0 [lindex $yvss 0] [expr {$xc0 + $RW}] $ygt
+rect via3 [expr {$xc0 + 0.1}] [expr {$ylink + 0.1}] [expr {$xc0 + $RW - 0.1}] [expr {$ygt - 0.1}]
+rect via3 [expr {$xc0 + 0.1}] [expr {[lindex $yvss 0] + 0.1}] [expr {$xc0 + $RW - 0.1}] [expr {[lindex $yvss 1] - 0.1}]
+
+# sense
+set xsense [expr {$xa - 0.175}]
+foreach {xt y x1} [list $xtap_s $ys $xsense $xtap_g $yg [expr {$xdg - 0.2}]] {
+    via2_at $xt $y
+    via1_at $xt $y
+    rect m1 $x1 [expr {$y - 0.15}] $xt [expr {$y + 0.15}]
+}
+via1_at $xdg $yg
+rect m2 [expr {$xdg - 0.2}] [expr {$ysg + 1.0}] [expr {$xdg + 0.2}] $yg
+via1_at $xdg [expr {$ysg + 1.2}]
 
 # GATE FEEDS
 # res_high_po lying along x (rotated), stacked above the bridge gate buses
@@ -608,11 +709,12 @@ lassign [dict get $sg g_mat] yb yt
 label_port g_mat m2 $xl $yb [expr {$xl + 0.5}] $yt 6
 lassign [dict get $sg g_sh] yb yt
 label_port g_sh m2 $xl $yb [expr {$xl + 0.5}] $yt 7
-lassign [dict get $bsd rep] yb yt
-label_port rep m3 [expr {$xlr - 1.0}] $yb [expr {$xlr - 0.5}] $yt 8
+label_port rep m1 [expr {$xsr + 0.3}] [expr {$yfr + 3.5}] [expr {$xsr + 1.3}] [expr {$yfr + 4.5}] 8
 label_port mrep m4 [expr {$xmrep + 9.0}] -1.65 [expr {$xmrep + 11.0}] -0.65 9
 set x [column_x R 3]
 label_port mref m2 [expr {$x + 9.0}] -1.65 [expr {$x + 11.0}] -0.65 10
+label_port rep_s m1 $xsense [expr {$ys - 0.15}] [expr {$xsense + 0.5}] [expr {$ys + 0.15}] 11
+label_port rep_g m1 [expr {$xsr + 0.3}] [expr {$ysg + 3.5}] [expr {$xsr + 1.3}] [expr {$ysg + 4.5}] 12
 
 # INNER NETS
 # Labelled but not ports, so that testbenches can probe them by their
@@ -624,6 +726,10 @@ proc label_net {name layer x1 y1 x2 y2} {
 lassign [dict get $ssd mid] yb yt
 label_net mid m1 [expr {$XC - 0.5}] [expr {$yt + 0.05}] [expr {$XC + 0.5}] [expr {$yarm + 0.2}]
 label_net mmid m3 [expr {$XC - 0.5}] [lindex $ymmid 0] [expr {$XC + 0.5}] [lindex $ymmid 1]
+foreach net {tapa tapb} {
+    lassign [dict get $bg $net] yb yt
+    label_net $net m2 [expr {$xl + 0.5}] $yb [expr {$xl + 1.0}] $yt
+}
 label_net mout m1 [expr {($xmout1 + $xmout2) / 2.0 - 0.5}] -1.9 [expr {($xmout1 + $xmout2) / 2.0 + 0.5}] -1.0
 
 # CONTACTS AND VIAS
@@ -691,10 +797,10 @@ if {[info exists ::env(LAYOUT_RC)]} {
     flatten sesvat_core_flat
     load sesvat_core_flat
     lassign [dict get $ssd mid] yb yt
-    label_port mid m1 [expr {$XC - 0.5}] [expr {$yt + 0.05}] [expr {$XC + 0.5}] [expr {$yarm + 0.2}] 11
-    label_port mmid m3 [expr {$XC - 0.5}] [lindex $ymmid 0] [expr {$XC + 0.5}] [lindex $ymmid 1] 12
+    label_port mid m1 [expr {$XC - 0.5}] [expr {$yt + 0.05}] [expr {$XC + 0.5}] [expr {$yarm + 0.2}] 13
+    label_port mmid m3 [expr {$XC - 0.5}] [lindex $ymmid 0] [expr {$XC + 0.5}] [lindex $ymmid 1] 14
     set x [expr {($xmout1 + $xmout2) / 2.0}]
-    label_port mout m1 [expr {$x - 0.5}] -1.9 [expr {$x + 0.5}] -1.0 13
+    label_port mout m1 [expr {$x - 0.5}] -1.9 [expr {$x + 0.5}] -1.0 15
     extract_rc sesvat_core
     set readings {
         arm_a    {rf_in mid}
@@ -705,7 +811,7 @@ if {[info exists ::env(LAYOUT_RC)]} {
         r_ref    {mref vss}
         shunt_on {mid vss}
     }
-    set ports {rf_in rf_out vss g_lin g_br g_mat g_sh rep mrep mref mid mmid mout}
+    set ports {rf_in rf_out vss g_lin g_br g_mat g_sh rep mrep mref rep_s rep_g mid mmid mout}
     set fh [open rc.sp w]
     puts $fh "* sesvat_core RC extraction: resistances at tt, 27 C"
     puts $fh ".lib $pdk_tech/combined/sky130.lib.spice tt"
@@ -731,7 +837,7 @@ if {[info exists ::env(LAYOUT_RC)]} {
         lappend out "v(${name}_in)*1000"
     }
     puts $fh "vgsh gsh 0 1.8"
-    puts $fh "x_conly conly_in conly_out 0 0 0 0 gsh 0 conly_mrep conly_mref sesvat_core"
+    puts $fh "x_conly conly_in conly_out 0 0 0 0 gsh 0 conly_mrep conly_mref conly_rep_s conly_rep_g sesvat_core"
     puts $fh "i_conly 0 conly_in 1m"
     puts $fh "x_unit unit_in 0 sky130_fd_pr__res_generic_po w=$RW l=$RL r=\{$RTERM\}"
     puts $fh "i_unit 0 unit_in 1m"
@@ -777,6 +883,14 @@ foreach line [split $text "\n"] {
     if {[regexp "sky130_fd_pr__res_generic_po .*w=20 l=$RL" $line]} {
         append line " r=\{$RTERM\}"
         incr n
+        # Plain capacitors like Magic's own, because no kit device for
+        # poly over field passes the match with the schematic.
+        lassign $line name end1 end2
+        append line [format "\nCbody%d_a %s vss %.2ff\nCbody%d_b %s vss %.2ff" \
+            $n $end1 [expr {$CBODY / 2.0}] $n $end2 [expr {$CBODY / 2.0}]]
+    }
+    if {[regexp "sky130_fd_pr__res_generic_po .*w=[format %g $SW] l=[format %g $SL]" $line]} {
+        append line " r=\{2*rcp1/23\}"
     }
     puts $fh $line
 }

@@ -2,7 +2,7 @@
 
 import sys
 
-from . import cli, runs
+from . import cli, core_rc, runs
 
 FIGURES = {
     "main": (runs.main, ["main.txt"]),
@@ -13,6 +13,7 @@ FIGURES = {
     "sparam": (runs.sparam, ["sparam.txt"]),
     "mismatch": (runs.mismatch, ["mismatch.txt"]),
     "loop": (runs.loop, ["loop_v.txt", "loop_i.txt"]),
+    "core_rc": (core_rc.figures, ["core_rc.txt"]),
 }
 
 

@@ -25,7 +25,7 @@ PARAMETERS = ["R_ARM", "DIV_RATIO", "LOOP_OFFSET", "REP_FLOOR", "REP_CEILING", "
 # NODES OF THE WHOLE CIRCUIT
 VC = "v(vc)"
 D_REF = "v(xdut.xloops.d_ref)"
-REP = "v(xdut.xloops.rep)"
+REP = "v(xdut.xloops.rep_s)"
 
 
 # MODEL EQUATIONS

@@ -14,6 +14,8 @@ C {devices/iopin.sym} -200 -220 0 0 {name=p7 lab=g_sh}
 C {devices/iopin.sym} -200 -190 0 0 {name=p8 lab=rep}
 C {devices/iopin.sym} -200 -160 0 0 {name=p9 lab=mrep}
 C {devices/iopin.sym} -200 -130 0 0 {name=p10 lab=mref}
+C {devices/iopin.sym} -200 -100 0 0 {name=p11 lab=rep_s}
+C {devices/iopin.sym} -200 -70 0 0 {name=p12 lab=rep_g}
 T {RF PATH} 0 -480 0 0 0.5 0.5 {}
 T {Every nfet has nrd = nrs = 0.14/W, the model's own default,
 which the extracted netlist also gets.} 0 -430 0 0 0.2 0.2 {}
@@ -69,18 +71,31 @@ C {devices/lab_pin.sym} 620 -120 0 0 {name=l25 lab=vss}
 T {110 k: gate follows RF, 13 ns feed} 670 -80 0 0 0.2 0.2 {}
 T {LINEARITY REPLICA} 1000 -480 0 0 0.5 0.5 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1040 -300 0 0 {name=M_lina L=0.15 W=11 nf=4 mult=1 ad=1.595 pd=12.16 as=2.3925 ps=18.24 nrd=0.012727 nrs=0.012727 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1060 -330 0 1 {name=l26 lab=rep}
+C {devices/lab_pin.sym} 1060 -330 0 1 {name=l26 lab=rep_s}
 C {devices/lab_pin.sym} 1020 -300 0 0 {name=l27 lab=g_lin}
 C {devices/lab_pin.sym} 1060 -270 0 1 {name=l28 lab=vss}
 C {devices/lab_pin.sym} 1060 -300 0 1 {name=l29 lab=vss}
 T {4 x 2.75 um, A / 2} 1100 -260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1340 -300 0 0 {name=M_linb L=0.15 W=22 nf=8 mult=1 ad=3.19 pd=24.32 as=3.9875 ps=30.4 nrd=0.0063636 nrs=0.0063636 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1360 -330 0 1 {name=l30 lab=rep}
+C {devices/lab_pin.sym} 1360 -330 0 1 {name=l30 lab=rep_s}
 C {devices/lab_pin.sym} 1320 -300 0 0 {name=l31 lab=tapb}
 C {devices/lab_pin.sym} 1360 -270 0 1 {name=l32 lab=vss}
 C {devices/lab_pin.sym} 1360 -300 0 1 {name=l33 lab=vss}
 T {8 x 2.75 um, B / 2, gate on the B
 tap} 1400 -260 0 0 0.2 0.2 {}
+T {REPLICA FORCE AND SENSE} 1000 420 0 0 0.5 0.5 {}
+T {rep_s and rep_g leave the replica's own drain and source buses
+and carry only the Vc divider's current, so d_ref is compared with
+the drop across the replica alone. R_frep and R_sg keep the force
+and sense nets apart. R_sg adds to the divider's bottom unit.} 1000 460 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_generic_po.sym} 1040 640 0 0 {name=R_frep W=8 L="1.65 r=\{2*rcp1/23\}" model=res_generic_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1040 610 0 1 {name=l66 lab=rep}
+C {devices/lab_pin.sym} 1040 670 0 1 {name=l67 lab=rep_s}
+T {I_rep in, 23 ohm} 1070 680 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_generic_po.sym} 1300 640 0 0 {name=R_sg W=8 L="1.65 r=\{2*rcp1/23\}" model=res_generic_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1300 610 0 1 {name=l68 lab=vss}
+C {devices/lab_pin.sym} 1300 670 0 1 {name=l69 lab=rep_g}
+T {source sense, 23 ohm} 1330 680 0 0 0.2 0.2 {}
 T {CENTRING} 1000 -180 0 0 0.5 0.5 {}
 C {sky130_fd_pr/res_high_po.sym} 1040 -60 0 0 {name=R_offa W=1.41 L=36 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1040 -90 0 1 {name=l34 lab=g_lin}
@@ -142,3 +157,45 @@ C {devices/lab_pin.sym} 2000 -120 0 0 {name=l63 lab=g_mat}
 C {devices/lab_pin.sym} 2040 -90 0 1 {name=l64 lab=vss}
 C {devices/lab_pin.sym} 2040 -120 0 1 {name=l65 lab=vss}
 T {6 x 2.75 um, M_sh / K} 2080 -80 0 0 0.2 0.2 {}
+T {BODY CAPACITANCE} 1700 420 0 0 0.5 0.5 {}
+T {44.2 fF per 50 ohm unit, half at each end, from the PDK's poly over
+field values (crpf_precision and crpfsw_precision_16_2). Neither the
+res_generic_po model nor Magic gives the body any, so the extracted
+netlist adds them as plain capacitors. They are not netlisted here,
+because LVS would take them for devices.} 1700 460 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1740 640 0 0 {name=C_ba1 m=1 value=22.1f spice_ignore=true}
+C {devices/lab_pin.sym} 1740 610 0 1 {name=l100 lab=rf_in}
+C {devices/lab_pin.sym} 1740 670 0 1 {name=l101 lab=vss}
+C {devices/capa.sym} 1900 640 0 0 {name=C_ba2 m=1 value=22.1f spice_ignore=true}
+C {devices/lab_pin.sym} 1900 610 0 1 {name=l102 lab=mid}
+C {devices/lab_pin.sym} 1900 670 0 1 {name=l103 lab=vss}
+C {devices/capa.sym} 2060 640 0 0 {name=C_bb1 m=1 value=22.1f spice_ignore=true}
+C {devices/lab_pin.sym} 2060 610 0 1 {name=l104 lab=mid}
+C {devices/lab_pin.sym} 2060 670 0 1 {name=l105 lab=vss}
+C {devices/capa.sym} 2220 640 0 0 {name=C_bb2 m=1 value=22.1f spice_ignore=true}
+C {devices/lab_pin.sym} 2220 610 0 1 {name=l106 lab=rf_out}
+C {devices/lab_pin.sym} 2220 670 0 1 {name=l107 lab=vss}
+C {devices/capa.sym} 2380 640 0 0 {name=C_bma1 m=1 value=177f spice_ignore=true}
+C {devices/lab_pin.sym} 2380 610 0 1 {name=l108 lab=mrep}
+C {devices/lab_pin.sym} 2380 670 0 1 {name=l109 lab=vss}
+C {devices/capa.sym} 2540 640 0 0 {name=C_bma2 m=1 value=177f spice_ignore=true}
+C {devices/lab_pin.sym} 2540 610 0 1 {name=l110 lab=mmid}
+C {devices/lab_pin.sym} 2540 670 0 1 {name=l111 lab=vss}
+C {devices/capa.sym} 1740 800 0 0 {name=C_bmb1 m=1 value=177f spice_ignore=true}
+C {devices/lab_pin.sym} 1740 770 0 1 {name=l112 lab=mmid}
+C {devices/lab_pin.sym} 1740 830 0 1 {name=l113 lab=vss}
+C {devices/capa.sym} 1900 800 0 0 {name=C_bmb2 m=1 value=177f spice_ignore=true}
+C {devices/lab_pin.sym} 1900 770 0 1 {name=l114 lab=mout}
+C {devices/lab_pin.sym} 1900 830 0 1 {name=l115 lab=vss}
+C {devices/capa.sym} 2060 800 0 0 {name=C_bmt1 m=1 value=177f spice_ignore=true}
+C {devices/lab_pin.sym} 2060 770 0 1 {name=l116 lab=mout}
+C {devices/lab_pin.sym} 2060 830 0 1 {name=l117 lab=vss}
+C {devices/capa.sym} 2220 800 0 0 {name=C_bmt2 m=1 value=177f spice_ignore=true}
+C {devices/lab_pin.sym} 2220 770 0 1 {name=l118 lab=vss}
+C {devices/lab_pin.sym} 2220 830 0 1 {name=l119 lab=vss}
+C {devices/capa.sym} 2380 800 0 0 {name=C_bref1 m=1 value=177f spice_ignore=true}
+C {devices/lab_pin.sym} 2380 770 0 1 {name=l120 lab=mref}
+C {devices/lab_pin.sym} 2380 830 0 1 {name=l121 lab=vss}
+C {devices/capa.sym} 2540 800 0 0 {name=C_bref2 m=1 value=177f spice_ignore=true}
+C {devices/lab_pin.sym} 2540 770 0 1 {name=l122 lab=vss}
+C {devices/lab_pin.sym} 2540 830 0 1 {name=l123 lab=vss}

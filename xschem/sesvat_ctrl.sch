@@ -15,6 +15,7 @@ C {devices/iopin.sym} -400 -320 0 0 {name=p8 lab=vx}
 C {devices/iopin.sym} -400 -280 0 0 {name=p9 lab=g_vti}
 C {devices/iopin.sym} -400 -240 0 0 {name=p10 lab=g_br}
 C {devices/iopin.sym} -400 -200 0 0 {name=p11 lab=g_sh}
+C {devices/iopin.sym} -400 -160 0 0 {name=p12 lab=d_gnd}
 T {ENABLE BUFFERS} -60 -120 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MPI1 L=0.15 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -30 0 1 {name=l1 lab=vdd}
@@ -252,10 +253,11 @@ C {devices/lab_pin.sym} 1900 900 0 0 {name=l141 lab=vss}
 T {unit} 1860 945 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 2160 900 0 0 {name=RD40 W=1.41 L=42.2 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2160 870 0 1 {name=l142 lab=d_ref}
-C {devices/lab_pin.sym} 2160 930 0 1 {name=l143 lab=vss}
+C {devices/lab_pin.sym} 2160 930 0 1 {name=l143 lab=d_gnd}
 C {devices/lab_pin.sym} 2140 900 0 0 {name=l144 lab=vss}
 T {bottom unit, same as the 39
-above} 2100 945 0 0 0.2 0.2 {}
+above; d_gnd is the replica's
+source sense, not vss} 2100 945 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2400 900 0 0 {name=C_dref model=cap_mim_m3_1 W=31.5 L=31.5 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2400 870 0 1 {name=l200 lab=d_ref}
 C {devices/lab_pin.sym} 2400 930 0 1 {name=l201 lab=vss}
