@@ -13,14 +13,17 @@ vref_sense ref_sense 0 0
 .param i_soff = 2u
 
 * CONTROL
+* d_ref is referred to the replica's source sense, and the divider's
+* current returns through it, as in sesvat_ctrl.
 vvc vc 0 dc 0.1
-edref d_ref 0 vc 0 0.025
+bdiv 0 rep_g i = v(vc) / 400k
+edref d_ref rep_g vc rep_g 0.025
 
 * LINEARITY LOOP
 * The amplifiers swing from 0 to the supply, as the OTAs do. An unbounded
 * source also finds false operating points at very high gate voltage.
 frep 0 rep vref_sense {i_rep / iref_tt}
-blin g_lin 0 v = {vdd} / 2 * (1 + tanh(1e5 * (v(rep) - v(d_ref))))
+blin g_lin 0 v = {vdd} / 2 * (1 + tanh(1e5 * (v(rep_s) - v(d_ref))))
 
 * CENTRING OFFSETS
 xrx d_ref x_sense 0 sky130_fd_pr__res_high_po w=1.41 l=85.6
@@ -39,9 +42,9 @@ rsrc src rf_in 50
 rload rf_out 0 50
 
 * CORE
-xcore rf_in rf_out 0 g_lin g_br g_mat g_sh rep mrep mref sesvat_core
+xcore rf_in rf_out 0 g_lin g_br g_mat g_sh rep mrep mref rep_s rep_g sesvat_core
 
-.nodeset v(g_lin)=1.2 v(g_br)=1.2 v(g_mat)=1.0 v(g_sh)=1.0 v(rep)=2.5m v(mrep)=25m v(mref)=25m
+.nodeset v(g_lin)=1.2 v(g_br)=1.2 v(g_mat)=1.0 v(g_sh)=1.0 v(rep_s)=2.5m v(mrep)=25m v(mref)=25m
 
 .control
 set num_threads=1

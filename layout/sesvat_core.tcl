@@ -613,16 +613,19 @@ lassign [dict get $bsd lin_vss] ygb ygt
 set ys [expr {($ysb + $yst) / 2.0}]
 set yg [expr {($ygb + $ygt) / 2.0}]
 
-# separating resistors, low in the left channel beside the shunt ring
+# separating resistors, low in the left channel beside the shunt ring,
+# with their contact rows at the body as in the units
 set SW 8.0
 set SL 1.65
-set SX [expr {$SL + 4.3}]
+set SX [expr {$SL + 0.66}]
 set xsr [expr {[column_x L 0] + $RW + 0.5}]
 set ysg [expr {[lindex [dict get $ssd mid] 0] - 0.4 - $SW}]
 set yfr [expr {$ysg - 0.6 - $SW}]
-device sky130_fd_pr__res_generic_po R_sg $xsr $ysg [list w $SW l $SL guard 0] 1
-device sky130_fd_pr__res_generic_po R_frep $xsr $yfr [list w $SW l $SL guard 0] 1
-set xdg [expr {$xsr + $SX - 0.45}]
+foreach {name y pad} [list R_sg $ysg 5.4 R_frep $yfr 4.6] {
+    device sky130_fd_pr__res_generic_po $name $xsr $y [list w $SW l $SL guard 0 res_to_endcont 0.165] 1
+    rect m1 [expr {$xsr + $SX - 0.33}] $y [expr {$xsr + $pad}] [expr {$y + $SW}]
+}
+set xdg [expr {$xsr + 5.0}]
 set xds [expr {$xdg - 0.7}]
 
 # force
@@ -709,12 +712,12 @@ lassign [dict get $sg g_mat] yb yt
 label_port g_mat m2 $xl $yb [expr {$xl + 0.5}] $yt 6
 lassign [dict get $sg g_sh] yb yt
 label_port g_sh m2 $xl $yb [expr {$xl + 0.5}] $yt 7
-label_port rep m1 [expr {$xsr + 0.3}] [expr {$yfr + 3.5}] [expr {$xsr + 1.3}] [expr {$yfr + 4.5}] 8
+label_port rep m1 $xsr [expr {$yfr + 3.5}] [expr {$xsr + 0.3}] [expr {$yfr + 4.5}] 8
 label_port mrep m4 [expr {$xmrep + 9.0}] -1.65 [expr {$xmrep + 11.0}] -0.65 9
 set x [column_x R 3]
 label_port mref m2 [expr {$x + 9.0}] -1.65 [expr {$x + 11.0}] -0.65 10
 label_port rep_s m1 $xsense [expr {$ys - 0.15}] [expr {$xsense + 0.5}] [expr {$ys + 0.15}] 11
-label_port rep_g m1 [expr {$xsr + 0.3}] [expr {$ysg + 3.5}] [expr {$xsr + 1.3}] [expr {$ysg + 4.5}] 12
+label_port rep_g m1 $xsr [expr {$ysg + 3.5}] [expr {$xsr + 0.3}] [expr {$ysg + 4.5}] 12
 
 # INNER NETS
 # Labelled but not ports, so that testbenches can probe them by their

@@ -17,7 +17,8 @@ centre column holds:
 - the bridge gate buses and, above the left block, the five bridge gate
   feeds lying along x;
 - the rf_out bus (metal 2 and 3, 3 um), the bridge row in its tap ring, and
-  below it the small bridge buses (vss, rep, mout, mrep) and the rf_in bus;
+  below it the linearity replica's source and drain buses, the mout and
+  mrep buses and the rf_in bus;
 - R_a and R_b side by side;
 - the mid plate, the shunt row in its tap ring, and below it the shunt's
   vss bus (3 um) and mmid bus.
@@ -33,13 +34,45 @@ The shunt's source bus drops on a metal 4 plate as wide as the row, which
 reaches the vss bus under the array. The vss port is labelled on that plate
 over the source bus, and the shunt's tap ring lands on it at both ends.
 
-The replica terminals all leave the array at its bottom edge. Under the
+The matching replica's terminals all leave the array at its bottom edge. Under the
 array run the mmid bus (metal 3, from R_mb to R_ma under the centre) and
 the vss bus (metal 3, whole width). The channels carry metal 4 risers:
 mmid up to the shunt's mmid bus, vss up to the bridge's vss bus, ring and
-gate bus, and mrep up to the bridge on the right, mout on the left. The
+gate bus, and mrep up to the bridge on the right (joined to R_ma's stack on third metal,
+under the replica's vss plate), mout on the left. The
 shunt gate buses and the two shunt feeds lie under the array, and the
 shunt's metal 1 gate risers run down past its source buses to them.
+
+## Linearity replica force and sense
+
+The replica's four instances sit in two groups, left and right of M_mbr.
+Their drains share the rep_s bus and their sources a bus of their own (both
+third metal, 0.75 um, the top two buses under the row), and the bridge row's
+dummies drop onto the tap ring instead. Each sense tap is a via stack on its
+bus in the gap beside M_mbr, midway between the two groups. With equal
+groups the sensed voltage is then exactly the mean of the two groups' bus
+voltages, wherever the current enters the bus, so the bus between the
+groups drops out of the reading. The sense lines run on first metal under
+the stripes to the left channel.
+
+- Force: I_rep enters the left end of rep_s through R_frep, a
+  res_generic_po of 8 x 1.65 um low in the left channel, reached by a 1 um
+  second-metal drop with via arrays at both ends. It leaves the right end of
+  the source bus, which widens to 2.5 um beyond the row, onto a fourth-metal
+  plate over the right inner dummy column (20 um wide), and the plate lands
+  on the vss bus under the array through a via array. No force path has a
+  single cut.
+- Sense: rep_s ends in a port at the left channel. rep_g drops on second
+  metal to R_sg, the same device as R_frep, and its port is on R_sg's far
+  end.
+- R_frep and R_sg keep rep, rep_s, rep_g and vss four nets for LVS. Kit
+  metal resistors would need less room, but Magic's resistance extraction
+  crashes on them (see the design-failure note on the replica wiring).
+  R_sg carries the divider's current (Vc / 400 kohm), so it adds 0.23 % to
+  d_ref. R_frep costs 1.3 mV of the I_rep mirror's headroom.
+
+The bridge's own buses were not changed, and `core_rc` reads the bridge
+with them, so its figure holds whatever they add to R1 unmatched.
 
 ## Matching
 
@@ -105,6 +138,19 @@ prints this table from the kit's parameter files:
 | typical | 47.25 ohm | 2.76 ohm | 5.5 % | 50.01 ohm | |
 | low | 41.27 ohm | 1.53 ohm | 3.6 % | 42.80 ohm | -2.0 % (first cut -5.2 %) |
 | high | 54.50 ohm | 3.76 ohm | 6.4 % | 58.26 ohm | +1.0 % (first cut +2.8 %) |
+
+Neither the kit's model nor Magic gives the body (under the resistor
+marker) any capacitance to substrate. The script computes it from the
+PDK's values for poly over field oxide in its typical rescap file:
+crpf_precision (1.06e-4 F/m², the same area value as its cap_p2ps model)
+over 20 x 19.55 um gives 41.4 fF, and crpfsw_precision_16_2 (6.97e-11 F/m)
+along the two long edges gives 2.7 fF, so 44.2 fF per unit. The extracted
+netlist carries half of it at each end of every unit as a plain capacitor
+to vss, as Magic's own capacitances are, because the kit's cap_p2ps is a
+device that fails the match with the schematic. For the same reason the
+schematic shows them (C_b*) but does not netlist them. They are nominal
+values and do not follow the cap corners (the kit's sw_fox_poly_cap moves
+them by 19 %).
 
 A plain ngspice run of the kit's model with this r gives 50.01, 42.80 and
 58.26 ohm at tt, ll and hh (27 C). The first cut's ends, contacts and p0
