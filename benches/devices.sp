@@ -46,7 +46,7 @@ foff_min gbr_min 0 vx_min 1
 xlin_min 0 0 0 glin_min gbr_min 0 0 rep_min 0 0 rep_s_min 0 sesvat_core
 
 vnom iref_nom 0 {iref_tt}
-.nodeset v(glin_max)=0.9 v(gbr_max)=0.9 v(rep_max)=25m v(glin_min)=1.4 v(gbr_min)=1.4 v(rep_min)=2.5m
+.nodeset v(glin_max)=0.9 v(gbr_max)=0.9 v(rep_s_max)=25m v(glin_min)=1.4 v(gbr_min)=1.4 v(rep_s_min)=2.5m
 
 .control
 set num_threads=1

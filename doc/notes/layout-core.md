@@ -58,7 +58,7 @@ the stripes to the left channel.
 - Force: I_rep enters the left end of rep_s through R_frep, a
   res_generic_po of 8 x 1.65 um low in the left channel, reached by a 1 um
   second-metal drop with via arrays at both ends. It leaves the right end of
-  the source bus, which widens to 2.5 um beyond the row, onto a fourth-metal
+  the source bus, which widens to 2.6 um beyond the row, onto a fourth-metal
   plate over the right inner dummy column (20 um wide), and the plate lands
   on the vss bus under the array through a via array. No force path has a
   single cut.
@@ -67,12 +67,23 @@ the stripes to the left channel.
   end.
 - R_frep and R_sg keep rep, rep_s, rep_g and vss four nets for LVS. Kit
   metal resistors would need less room, but Magic's resistance extraction
-  crashes on them (see the design-failure note on the replica wiring).
-  R_sg carries the divider's current (Vc / 400 kohm), so it adds 0.23 % to
-  d_ref. R_frep costs 1.3 mV of the I_rep mirror's headroom.
+  crashes on them (see "Layout: the linearity replica read through its own
+  wiring", section "Metal resistors as net separators").
+  The rep_g line with R_sg reads 57 ohm in the RC extraction. It carries
+  the divider's current (Vc / 400 kohm), so d_ref is 0.57 % high, which
+  core_rc includes. The force path from rep to rep_s reads 27 ohm, 1.5 mV
+  of the I_rep mirror's headroom, and the return to vss 2.1 ohm.
 
-The bridge's own buses were not changed, and `core_rc` reads the bridge
-with them, so its figure holds whatever they add to R1 unmatched.
+The bridge's own buses were not changed. With every bridge and replica
+channel replaced by a short in the RC netlist (tt, a one-off run), the
+bridge's series path from rf_in to rf_out reads 4.65 ohm (contacts,
+stripes and buses) and the replica's sensed path over N = 2 reads
+4.74 ohm, so the bridge carries no more in series than its copy. The
+buses alone were not separated from the stripes and contacts. An estimate
+from the drawn widths (third and second metal, 3 um, fed from the arm
+plates over 20 um of their 41 um) puts them at 0.2 to 0.35 ohm in all,
+so the 0.2 ohm aim for them is not shown to hold. `core_rc` reads the
+bridge with its buses, so its figure holds whatever they add.
 
 ## Matching
 
@@ -163,7 +174,7 @@ cannot fall below 4.3 % however many rows are added, since every row behind
 the first is reached through 0.82 ohm of poly. Three rows on a 24 um unit
 would give 3.9 %, at 44 % more array area, which we did not do.
 
-## RC confirmation
+## Resistor readings from the RC extraction
 
 `make layout-rc` (recorded by hand, not in CI) runs Magic's extresist on the
 flattened layout, with ports added at the mid, mmid and mout junctions, and
@@ -218,48 +229,150 @@ model already holds part of this contact resistance is not known here, so
 the figures are the layout's difference, not an absolute error. The RC
 readings above are of the first layout of this cut; after the change the
 arms, replica resistors and the shunt path read the same to 0.1 %
-(`make layout-rc` on the changed script).
+(`make layout-rc` on the changed script). The table is of a9e4d70, and
+`make layout-rc` on this branch gives it again to 0.02 ohm.
+
+## Replica against bridge (core_rc)
+
+The `core_rc` testbench runs Magic's resistance extraction of the drawn core
+(benches/core_rc.tcl on the cells that `make layout` leaves) and reads it
+with ngspice at the corner. Both loops are held on the RC netlist as in the
+core bench, with d_ref referred to rep_g and the divider's current flowing
+into rep_g. At Vc = 0.1, 0.55 and 1.0 V it prints two signed errors, and
+the worst of each is a row of the core's configuration (at most 2 %):
+
+- lin_err_pct: the replica's sensed resistance ((rep_s - rep_g) / I_rep)
+  over N = 2 against the bridge's R1. A second copy of the RC netlist puts
+  segment A on the loop's g_lin and B on its tapb, forces rf_in to the
+  replica's drop with rf_out at vss, and takes the arms' current at the same
+  voltage off its current. Both devices then sit at the same gates, source
+  potential and drop, so centring is no part of the figure.
+- mat_err_pct: the matching replica's input voltage at I_m against the RF
+  bridged-T's at 8 I_m, with the same gates (shunt on g_mat) and rf_out
+  terminated in R_ref / 8 as read at mref.
+
+Magic's extresist reports an error on rep and rep_g, which hold nothing but
+one terminal of R_frep or R_sg and a label, and leaves them lumped. Those
+two terminals' contacts (about 7 ohm each) are then missing from the RC
+netlist, which matters only for the rep_g line's share of d_ref.
+
+It also prints the excess of the replica's sensed resistance and of R1 over
+the capacitance-only netlist at the same gates, and R1 itself. Magic gives
+each diffusion contact 185 ohm and each poly contact 152 ohm, and whether
+the device model already holds contact resistance is not known, so only the
+comparison of a replica with what it copies is meaningful here.
+
+Worst of Vc = 0.1, 0.55 and 1.0 V, and the excesses at Vc = 0.1 V (replica
+over N = 2):
+
+| corner | lin_err, a9e4d70 | lin_err, this branch | mat_err, a9e4d70 | mat_err, this branch | replica / 2 above C-only, a9e4d70 | replica / 2, this branch | bridge above C-only |
+|---|---|---|---|---|---|---|---|
+| tt | +40.7 % | -0.37 % | 1.28 % | 1.31 % | 11.51 ohm | 4.83 ohm | 4.79 ohm |
+| ss_cold | +37.3 % | -0.39 % | 1.17 % | 1.21 % | 11.52 ohm | 4.85 ohm | 4.79 ohm |
+| ss_hot | +31.9 % | -0.42 % | 1.08 % | 1.11 % | 11.52 ohm | 4.85 ohm | 4.80 ohm |
+| ff_cold | +52.2 % | -0.32 % | 1.52 % | 1.54 % | 11.51 ohm | 4.83 ohm | 4.78 ohm |
+| ff_hot | +40.3 % | -0.36 % | 1.39 % | 1.42 % | 11.51 ohm | 4.83 ohm | 4.79 ohm |
+
+The linearity error of a9e4d70 is worst at Vc = 0.1 V and that of this
+branch at 0.55 or 1.0 V, where segment A's contacts carry R1 alone and the
+replica reads 1.8 ohm more than twice the bridge's excess.
+
+Before is a9e4d70 read by a one-off copy of the same deck (the replica read
+from rep to vss, since it had no sense ports, and the bridge gates from a
+kit R_offa beside the netlist because tapa had no label). After is this
+branch, `signoff run signoff/sesvat_core.toml`. In a9e4d70 the replica read
+more than twice the bridge's excess at every corner, and the loop set R1
+low by the difference. Now the replica's excess over N = 2 equals the
+bridge's to within 0.06 ohm at Vc = 0.1 V.
+
+With every gate at one voltage and 55.6 uA in the replica (tt, RC against
+capacitance-only netlist, `make layout-rc` netlist for a9e4d70):
+
+| gates | replica above C-only, a9e4d70 | replica above C-only, this branch | bridge above C-only |
+|---|---|---|---|
+| 1.0 V | 22.84 ohm | 9.78 ohm | 4.85 ohm |
+| 1.3 V | 22.64 ohm | 9.69 ohm | 4.80 ohm |
+
+What the RC extraction moves in the whole circuit was read once at tt, by
+rerunning the sparam testbench's deck with the RC netlist of the core in
+place of the capacitance-only one (outside CI):
+
+| figure (tt) | a9e4d70, C-only | a9e4d70, RC | this branch, C-only | this branch, RC |
+|---|---|---|---|---|
+| att_vc010_db | 3.149 | 2.444 | 3.155 | 3.169 |
+| att_vc055_db | 10.854 | 10.614 | 10.867 | 11.024 |
+| att_vc100_db | 14.633 | 14.678 | 14.647 | 14.945 |
+| law_err_db | 0.123 | 0.755 | 0.109 | 0.215 |
+| s11_db | -21.57 | -18.76 | -21.56 | -19.24 |
+| s11_3g_db | -18.19 | -15.48 | -18.18 | -15.96 |
+
+The C-only columns leave out the body capacitance, which the RC netlist
+does not hold either.
+
+In a9e4d70 the RC extraction takes 0.7 dB off the low end and puts the law
+error at 0.76 dB. In this branch it moves the low end by 0.01 dB and the
+law error by 0.11 dB. What remains is at the high end (0.3 dB more at
+Vc = 1.0 V, hidden in a9e4d70 under the replica's error) and in S11 (2.3
+to 2.8 dB worse to 2 GHz). The matching replica reads 1.1 to 1.5 % above
+the RF bridged-T in core_rc in both layouts, and the loop's leverage
+multiplies that 5 to 7 times in R2, which at Vc = 1.0 V is worth about
+0.25 dB. This is the likely source, but it was not traced further here.
 
 ## Node capacitances
 
-From our extracted netlist (pex: 1034 fF of wiring, the first cut 1398 fF):
+From our extracted netlist, with the body capacitance of the resistor
+units (pex: 2487 fF including 1502 fF of bodies, 1034 fF in a9e4d70):
 
-| node | this cut | first cut |
+| node | this branch | of which bodies | a9e4d70 |
+|---|---|---|---|
+| rf_in | 120.2 fF | 22.1 fF | 97.6 fF |
+| rf_out | 110.2 fF | 22.1 fF | 88.0 fF |
+| mid | 110.0 fF | 44.2 fF | 65.8 fF |
+| mrep | 85.6 fF | 22.1 fF | 49.8 fF |
+| mmid | 133.6 fF | 44.2 fF | 91.4 fF |
+| mout | 103.9 fF | 44.2 fF | 58.6 fF |
+
+The replica resistors' other 265 fF each sit on their inner unit joints.
+Of these, 38 fF lie between rf_in and rf_out, mostly the bridge's own
+interleaved stripes.
+
+Whole circuit, extracted core, this branch, without and with the body
+capacitance (one-off rerun of the same decks without the Cbody lines):
+
+| figure | without | with |
 |---|---|---|
-| rf_in | 97.6 fF | 91 fF |
-| rf_out | 88.0 fF | 82 fF |
-| mid | 65.8 fF | 130 fF |
-| mrep | 49.8 fF | 70 fF |
-| mmid | 91.4 fF | 136 fF |
-| mout | 58.6 fF | 121 fF |
-
-Of these, 38 fF lie between rf_in and rf_out (53 fF in the first cut),
-mostly the bridge's own interleaved stripes.
+| S11 to 3 GHz, ss_hot | -16.84 dB | -15.65 dB |
+| S11 to 2 GHz, ss_hot | -18.79 dB | -18.30 dB |
+| matching loop phase margin, ff_cold | 65.6 deg | 64.4 deg |
 
 ## Core bench
 
-`signoff sim signoff/sesvat_core.toml core --corner tt` on our extracted
-netlist:
+`signoff run signoff/sesvat_core.toml` on our extracted netlist of this
+branch, with the body capacitance:
 
-| figure | tt |
-|---|---|
-| att_vc010_db | 3.06 dB |
-| att_vc055_db | 10.90 dB |
-| att_vc100_db | 14.72 dB |
-| law_err_db | 0.125 dB (limit 1) |
-| s11_db | -21.2 dB |
-| s11_3g_db | -17.7 dB |
-| contact_share | 0.047 |
+| figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| att_vc010_db | 3.08 | 3.11 | 3.19 | 3.09 | 3.12 |
+| att_vc100_db | 14.72 | 14.64 | 14.85 | 14.81 | 14.86 |
+| law_err_db (at most 1) | 0.115 | 0.120 | 0.188 | 0.204 | 0.174 |
+| s11_db | -19.6 | -19.0 | -18.1 | -18.7 | -20.0 |
+| s11_3g_db | -16.2 | -15.8 | -15.2 | -16.5 | -16.6 |
+| contact_share | 0.047 | 0.057 | 0.057 | 0.028 | 0.028 |
+
+At tt a9e4d70 read 3.06 and 14.72 dB, 0.125 dB of law error, -21.2 and
+-17.7 dB. The S11 figures moved with the body capacitance.
 
 ## What was run and what was not
 
-Run: `make netlists layout`, `signoff extract signoff/sesvat_core.toml
-sesvat_core`, `signoff run signoff/sesvat_core.toml --only drc,lvs,pex`
-(all pass), `make layout-rc`, `make layout-png`, the core bench at tt, a
-plain ngspice run of the unit at tt, ll and hh, and the planted fault
-tests/faults/layout_slice_gate.patch on a scratch copy, which lvs refuses
-(M_mbr and M_mbrb then differ in width).
+Run on this branch: `make netlists layout`, `signoff run
+signoff/sesvat_core.toml` (DRC, LVS, pex, core_law and core_rc at the five
+corners, and the planted layout fault, which LVS refuses: SIGNOFF PASS),
+`signoff sim signoff/sesvat.toml sparam loop_lin loop_mat devices` at tt,
+ss_hot and ff_cold, the unit tests, and the one-off runs named above (the
+a9e4d70 copies of the core_rc deck, the sparam deck at tt on both RC
+netlists, and the decks without the body capacitance).
 
-Not run: the core bench at the other corners, the whole sign-off, the
-replica loops' stability with the new node capacitances, and the antenna
-rules.
+Also run: `make layout-rc` and `make layout-png` on this branch.
+
+Not run: the whole sign-off of the circuit and the crossings, and the
+antenna rules.

@@ -23,7 +23,7 @@ extraction holds capacitance only.
 
 The replica is now Kelvin-sensed on its own drain and source buses, midway
 between its two halves, and I_rep is forced from the ends of those buses
-(see the layout note). OTA_lin reads rep_s, and the Vc divider returns
+(see "Layout: the RF core", section "Linearity replica force and sense"). OTA_lin reads rep_s, and the Vc divider returns
 through rep_g. The `core_rc` testbench reads the result at every corner.
 
 ## Metal resistors as net separators
@@ -34,10 +34,14 @@ the kit's res_generic_m3 (0.75 x 0.5 um) in the force paths. DRC and LVS
 passed, but Magic's resistance extraction crashed with a segmentation
 fault on the flattened core. A res_generic_m4 in its place crashed the same
 way, and so did painting the resistors over as plain metal, which leaves two
-ports on one net. The separators are now res_generic_po, 8 x 1.65 um (about
-23 ohm with its contacts): R_frep in series with the I_rep source, where it
-costs 1.3 mV of the mirror's headroom, and R_sg in the rep_g sense line,
-where the divider's current makes it add 0.23 % to d_ref.
+ports on one net. The separators are now res_generic_po, 8 x 1.65 um with
+the contact rows at the body (about 23 ohm): R_frep in series with the
+I_rep source, where the force path costs 1.5 mV of the mirror's headroom,
+and R_sg in the rep_g sense line. With its wiring the rep_g line reads
+57 ohm, so the divider's current makes d_ref 0.57 % high. The generator's
+default heads first put the contact rows 1.9 um from the body, which the
+model does not see. The force path then read 56 ohm in the RC extraction,
+against 27 ohm with the contacts at the body.
 
 ## Reading the copy, not the centring
 
@@ -49,3 +53,14 @@ now read at the replica's own gate voltages and drop (segment A on g_lin, B
 on tapb, forced to the replica's drop with the arms' current taken off), so
 the figure holds only what the layout adds. Centring stays covered by the
 law rows.
+
+## A nodeset on the force node
+
+The devices testbench holds two copies of the replica loop with ideal
+amplifiers and had a .nodeset of 2.5 and 25 mV on rep. With R_frep in the
+force path rep sits about 1.3 mV above rep_s at Vc = 0.1 V. With the
+nodeset left on rep, every point of the gate sweep needed gmin stepping,
+and the run at tt was stopped after 11 minutes (under one minute in
+a9e4d70). With the nodesets on rep_s, where the loop holds the drop, no
+point needs it, and a shortened sweep gives the same figures as before.
+
