@@ -23,8 +23,11 @@ extraction holds capacitance only.
 
 The replica is now Kelvin-sensed on its own drain and source buses, midway
 between its two halves, and I_rep is forced from the ends of those buses
-(see "Layout: the RF core", section "Linearity replica force and sense"). OTA_lin reads rep_s, and the Vc divider returns
-through rep_g. The `core_rc` testbench reads the result at every corner.
+(see "Layout: the RF core", section "Linearity replica force and sense").
+OTA_lin reads rep_s, and the Vc divider returns through rep_g. The
+`core_rc` testbench reads the result at every corner. At tt the sparam
+deck with the RC netlist now reads 3.17 dB at Vc = 0.1 V and 0.22 dB of law
+error.
 
 ## Metal resistors as net separators
 
