@@ -621,7 +621,7 @@ set SX [expr {$SL + 0.66}]
 set xsr [expr {[column_x L 0] + $RW + 0.5}]
 set ysg [expr {[lindex [dict get $ssd mid] 0] - 0.4 - $SW}]
 set yfr [expr {$ysg - 0.6 - $SW}]
-foreach {name y pad} [list R_sg $ysg 5.4 R_frep $yfr 4.6] {
+foreach {name y pad} [list R_sg $ysg 5.8 R_frep $yfr 4.6] {
     device sky130_fd_pr__res_generic_po $name $xsr $y [list w $SW l $SL guard 0 res_to_endcont 0.165] 1
     rect m1 [expr {$xsr + $SX - 0.33}] $y [expr {$xsr + $pad}] [expr {$y + $SW}]
 }
@@ -643,15 +643,16 @@ rect via3 [expr {$xc0 + 0.1}] [expr {$ylink + 0.1}] [expr {$xc0 + $RW - 0.1}] [e
 rect via3 [expr {$xc0 + 0.1}] [expr {[lindex $yvss 0] + 0.1}] [expr {$xc0 + $RW - 0.1}] [expr {[lindex $yvss 1] - 0.1}]
 
 # sense
+# rep_g carries the divider's current, so its line is wider than rep_s's
 set xsense [expr {$xa - 0.175}]
-foreach {xt y x1} [list $xtap_s $ys $xsense $xtap_g $yg [expr {$xdg - 0.2}]] {
+foreach {xt y x1 hw} [list $xtap_s $ys $xsense 0.15 $xtap_g $yg [expr {$xdg - 0.2}] 0.3] {
     via2_at $xt $y
     via1_at $xt $y
-    rect m1 $x1 [expr {$y - 0.15}] $xt [expr {$y + 0.15}]
+    rect m1 $x1 [expr {$y - $hw}] $xt [expr {$y + $hw}]
 }
-via1_at $xdg $yg
-rect m2 [expr {$xdg - 0.2}] [expr {$ysg + 1.0}] [expr {$xdg + 0.2}] $yg
-via1_at $xdg [expr {$ysg + 1.2}]
+rect m2 [expr {$xdg - 0.2}] [expr {$ysg + 1.0}] [expr {$xdg + 0.6}] [expr {$yg + 0.3}]
+rect via1 [expr {$xdg - 0.1}] [expr {$yg - 0.2}] [expr {$xdg + 0.5}] [expr {$yg + 0.2}]
+rect via1 [expr {$xdg - 0.1}] [expr {$ysg + 1.1}] [expr {$xdg + 0.5}] [expr {$ysg + 2.1}]
 
 # GATE FEEDS
 # res_high_po lying along x (rotated), stacked above the bridge gate buses

@@ -69,9 +69,10 @@ the stripes to the left channel.
   metal resistors would need less room, but Magic's resistance extraction
   crashes on them (see "Layout: the linearity replica read through its own
   wiring", section "Metal resistors as net separators").
-  The rep_g line with R_sg reads 57 ohm in the RC extraction. It carries
-  the divider's current (Vc / 400 kohm), so d_ref is 0.57 % high, which
-  core_rc includes. The force path from rep to rep_s reads 27 ohm, 1.5 mV
+  The rep_g line (0.6 um of first metal, a 0.8 um drop with via arrays)
+  reads 40 ohm with R_sg in the RC extraction. It carries the divider's
+  current (Vc / 400 kohm), so d_ref is 0.40 % high, which core_rc
+  includes. The force path from rep to rep_s reads 27 ohm, 1.5 mV
   of the I_rep mirror's headroom, and the return to vss 2.1 ohm.
 
 The bridge's own buses were not changed. With every bridge and replica
@@ -267,15 +268,15 @@ over N = 2):
 
 | corner | lin_err, a9e4d70 | lin_err, this branch | mat_err, a9e4d70 | mat_err, this branch | replica / 2 above C-only, a9e4d70 | replica / 2, this branch | bridge above C-only |
 |---|---|---|---|---|---|---|---|
-| tt | +40.7 % | -0.37 % | 1.28 % | 1.31 % | 11.51 ohm | 4.83 ohm | 4.79 ohm |
-| ss_cold | +37.3 % | -0.39 % | 1.17 % | 1.21 % | 11.52 ohm | 4.85 ohm | 4.79 ohm |
-| ss_hot | +31.9 % | -0.42 % | 1.08 % | 1.11 % | 11.52 ohm | 4.85 ohm | 4.80 ohm |
-| ff_cold | +52.2 % | -0.32 % | 1.52 % | 1.54 % | 11.51 ohm | 4.83 ohm | 4.78 ohm |
-| ff_hot | +40.3 % | -0.36 % | 1.39 % | 1.42 % | 11.51 ohm | 4.83 ohm | 4.79 ohm |
+| tt | +40.7 % | -0.29 % | 1.28 % | 1.31 % | 11.51 ohm | 4.85 ohm | 4.79 ohm |
+| ss_cold | +37.3 % | -0.32 % | 1.17 % | 1.21 % | 11.52 ohm | 4.87 ohm | 4.79 ohm |
+| ss_hot | +31.9 % | -0.33 % | 1.08 % | 1.11 % | 11.52 ohm | 4.87 ohm | 4.80 ohm |
+| ff_cold | +52.2 % | -0.26 % | 1.52 % | 1.54 % | 11.51 ohm | 4.84 ohm | 4.78 ohm |
+| ff_hot | +40.3 % | -0.29 % | 1.39 % | 1.42 % | 11.51 ohm | 4.84 ohm | 4.79 ohm |
 
 The linearity error of a9e4d70 is worst at Vc = 0.1 V and that of this
 branch at 0.55 or 1.0 V, where segment A's contacts carry R1 alone and the
-replica reads 1.8 ohm more than twice the bridge's excess.
+replica reads 2.2 ohm more than twice the bridge's excess (tt).
 
 Before is a9e4d70 read by a one-off copy of the same deck (the replica read
 from rep to vss, since it had no sense ports, and the bridge gates from a
@@ -283,7 +284,7 @@ kit R_offa beside the netlist because tapa had no label). After is this
 branch, `signoff run signoff/sesvat_core.toml`. In a9e4d70 the replica read
 more than twice the bridge's excess at every corner, and the loop set R1
 low by the difference. Now the replica's excess over N = 2 equals the
-bridge's to within 0.06 ohm at Vc = 0.1 V.
+bridge's to within 0.08 ohm at Vc = 0.1 V.
 
 With every gate at one voltage and 55.6 uA in the replica (tt, RC against
 capacitance-only netlist, `make layout-rc` netlist for a9e4d70):
@@ -307,7 +308,8 @@ place of the capacitance-only one (outside CI):
 | s11_3g_db | -18.19 | -15.48 | -18.18 | -15.96 |
 
 The C-only columns leave out the body capacitance, which the RC netlist
-does not hold either.
+does not hold either. This branch's columns were run before the rep_g line
+was widened, which moves d_ref by 0.17 %.
 
 In a9e4d70 the RC extraction takes 0.7 dB off the low end and puts the law
 error at 0.76 dB. In this branch it moves the low end by 0.01 dB and the
@@ -321,7 +323,7 @@ multiplies that 5 to 7 times in R2, which at Vc = 1.0 V is worth about
 ## Node capacitances
 
 From our extracted netlist, with the body capacitance of the resistor
-units (pex: 2487 fF including 1502 fF of bodies, 1034 fF in a9e4d70):
+units (pex: 2489 fF including 1502 fF of bodies, 1034 fF in a9e4d70):
 
 | node | this branch | of which bodies | a9e4d70 |
 |---|---|---|---|

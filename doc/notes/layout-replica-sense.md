@@ -40,8 +40,10 @@ way, and so did painting the resistors over as plain metal, which leaves two
 ports on one net. The separators are now res_generic_po, 8 x 1.65 um with
 the contact rows at the body (about 23 ohm): R_frep in series with the
 I_rep source, where the force path costs 1.5 mV of the mirror's headroom,
-and R_sg in the rep_g sense line. With its wiring the rep_g line reads
-57 ohm, so the divider's current makes d_ref 0.57 % high. The generator's
+and R_sg in the rep_g sense line. With its wiring the rep_g line first read
+57 ohm, mostly single via cuts and a 0.3 um first-metal line, so the
+divider's current made d_ref 0.57 % high. A wider line with via arrays
+reads 40 ohm (0.40 %). The generator's
 default heads first put the contact rows 1.9 um from the body, which the
 model does not see. The force path then read 56 ohm in the RC extraction,
 against 27 ohm with the contacts at the body.
