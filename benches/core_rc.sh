@@ -27,7 +27,8 @@ INIT
 # The other copies read the RF devices at the replicas' own gate voltages
 # and current density, so that centring is no part of the figures. A
 # copy's g_lin sits I_off x R_offa above the loop's, with the same I_off,
-# which puts bridge A on the loop's g_lin and bridge B on its tapb.
+# which puts bridge A on the loop's g_lin and, because R_offb equals
+# R_offa, bridge B on its tapb.
 #   xbr   bridge with the shunt off, forced to the replica's drop
 #   xarm  the arms alone at the same voltage, subtracted from xbr
 #   xmat  RF bridged-T fed 8 I_m and terminated in R_ref / 8, shunt on g_mat
