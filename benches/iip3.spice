@@ -13,7 +13,7 @@ vsrc2 tone 0 0 sin(0 0.11247 1005meg)
 
 .control
 save v(rf_out)
-tran 5p 300n 0 5p
+tran 10p 300n 0 10p
 linearize v(rf_out)
 set wr_singlescale
 set wr_vecnames

@@ -8,7 +8,7 @@ vsrc src 0 dc 0 sin(0 0.11247 1g)
 
 .control
 save v(vc_dac) v(src) v(rf_out)
-tran 20p 4.1u 0 20p
+tran 20p $step_stop 0 20p
 linearize v(vc_dac) v(src) v(rf_out)
 set wr_singlescale
 set wr_vecnames
