@@ -7,8 +7,8 @@ XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 CELLS := sesvat_core sesvat_ota_lin sesvat_ota_mat sesvat_bias sesvat_ctrl
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIG := signoff/sesvat.toml
-# the drawn core first (DRC and LVS in a minute), then the crossings, then every locked row
-CONFIGS := signoff/sesvat_core.toml signoff/sesvat_cross.toml signoff/sesvat.toml
+# the drawn core (DRC and LVS in a minute), then the crossings, beside the whole circuit
+SHORT_CONFIGS := signoff/sesvat_core.toml signoff/sesvat_cross.toml
 BENCH ?= main
 CORNER ?= tt
 
@@ -55,9 +55,15 @@ deps:
 	python3 -m pip install --quiet -r requirements.txt
 
 # Every configuration runs even when an earlier one fails, so that one run
-# shows every open item.
+# shows every open item. The whole circuit sets the wall time, so it starts
+# first and its report is printed when it ends. The core and the crossings
+# run beside it at a lower priority and take the cores that its last long
+# runs leave idle.
 characterise: deps netlists layout
-	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+	@mkdir -p build; status=0; \
+	signoff run $(CONFIG) > build/characterise.log 2>&1 & whole=$$!; \
+	for config in $(SHORT_CONFIGS); do nice -n 10 signoff run $$config || status=1; done; \
+	wait $$whole || status=1; cat build/characterise.log; exit $$status
 
 unit: deps
 	python3 -m pytest -q tests
