@@ -65,18 +65,29 @@ FINAL_DRIFT_DB = 0.05
 
 
 def settle(path, delay=1e-6):
-    """Distance of the attenuation from its final value, delay after the control step.
+    """Distance of the attenuation from its final value, delay after the control step,
+    and the settled attenuation at the control level on each side of the step.
 
     The final value is read at the end of the run, and the run must be long
     enough for it to hold within FINAL_DRIFT_DB over the last FINAL_SPAN;
-    otherwise a slow tail would pass for settled.
+    otherwise a slow tail would pass for settled. The level before the step
+    must hold as still over its last two windows.
     """
     block = _single(path)
     time = vector(block, "time")
+    levels = waveform.plateaus(time, vector(block, "v(vc_dac)"))
     start = waveform.step_time(time, vector(block, "v(vc_dac)"))
+    first, last = levels[0][2], levels[-1][2]
+    if levels[-1][1] < time[-1] or tag(first) == tag(last):
+        raise MeasureError("the control input does not end on a second level")
+    if start - time[0] < 2 * WINDOW:
+        raise MeasureError("the run holds too short a time before the step to read its level")
     if time[-1] < start + delay + FINAL_SPAN + WINDOW:
         raise MeasureError("the run ends too soon after the step to give a final value")
     before = _att_at(block, start - WINDOW, start)
+    sooner = _att_at(block, start - 2 * WINDOW, start - WINDOW)
+    if abs(before - sooner) > FINAL_DRIFT_DB:
+        raise MeasureError(f"the attenuation still moves {abs(before - sooner):.3f} dB before the step")
     after = _att_at(block, start + delay - WINDOW, start + delay)
     final = _att_at(block, time[-1] - WINDOW, time[-1])
     earlier = _att_at(block, time[-1] - FINAL_SPAN - WINDOW, time[-1] - FINAL_SPAN)
@@ -86,7 +97,8 @@ def settle(path, delay=1e-6):
         raise MeasureError(f"no final value: the attenuation still moves {abs(final - earlier):.3f} dB "
                            f"over the last {FINAL_SPAN * 1e6:g} us")
     return {"att_before_db": before, "att_after_db": after, "att_final_db": final,
-            "drift_db": abs(final - earlier), "settle_db": abs(after - final)}
+            "drift_db": abs(final - earlier), "settle_db": abs(after - final),
+            f"att_{tag(first)}_db": before, f"att_{tag(last)}_db": final}
 
 
 SETTLED_DB = 0.2  # the enable time ends where the output stays this close to final
