@@ -24,36 +24,37 @@ C {devices/lab_pin.sym} 600 -300 0 0 {name=l14 lab=ib}
 C {devices/lab_pin.sym} 640 -270 0 1 {name=l15 lab=tail}
 C {devices/lab_pin.sym} 640 -300 0 1 {name=l16 lab=vdd}
 T {tail = 3 x ib for gm against pair capacitance} 560 -255 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1040 -300 0 0 {name=M1 L=1.5 W=288 nf=32 mult=1 ad=41.76 pd=297.3 as=44.37 ps=315.9 nrd=0.001007 nrs=0.001007 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1040 -300 0 0 {name=M1 L=1.75 W=336 nf=32 mult=1 ad=48.72 pd=345.3 as=51.77 ps=366.9 nrd=0.000863 nrs=0.000863 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1060 -330 0 1 {name=l17 lab=tail}
 C {devices/lab_pin.sym} 1020 -300 0 0 {name=l18 lab=inn}
 C {devices/lab_pin.sym} 1060 -270 0 1 {name=l19 lab=d1}
 C {devices/lab_pin.sym} 1060 -300 0 1 {name=l20 lab=vdd}
-T {432 um2 for 0.4 mV, weak inversion} 980 -255 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1460 -300 0 0 {name=M2 L=1.5 W=288 nf=32 mult=1 ad=41.76 pd=297.3 as=44.37 ps=315.9 nrd=0.001007 nrs=0.001007 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {588 um2 for 0.34 mV, the most the rep pole allows} 980 -255 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1460 -300 0 0 {name=M2 L=1.75 W=336 nf=32 mult=1 ad=48.72 pd=345.3 as=51.77 ps=366.9 nrd=0.000863 nrs=0.000863 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1480 -330 0 1 {name=l21 lab=tail}
 C {devices/lab_pin.sym} 1440 -300 0 0 {name=l22 lab=inp}
 C {devices/lab_pin.sym} 1480 -270 0 1 {name=l23 lab=x}
 C {devices/lab_pin.sym} 1480 -300 0 1 {name=l24 lab=vdd}
-T {432 um2 for 0.4 mV, weak inversion} 1400 -255 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1880 -300 0 0 {name=M3 L=3 W=16 nf=4 mult=1 ad=2.32 pd=17.16 as=3.48 ps=25.74 nrd=0.01812 nrs=0.01812 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {588 um2 for 0.34 mV, the most the rep pole allows} 1400 -255 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1880 -300 0 0 {name=M3 L=3.75 W=20 nf=4 mult=1 ad=2.9 pd=21.16 as=4.35 ps=31.74 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1900 -330 0 1 {name=l25 lab=d1}
 C {devices/lab_pin.sym} 1860 -300 0 0 {name=l26 lab=d1}
 C {devices/lab_pin.sym} 1900 -270 0 1 {name=l27 lab=vss}
 C {devices/lab_pin.sym} 1900 -300 0 1 {name=l28 lab=vss}
-T {strong inversion, small offset share} 1820 -255 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 30 0 0 {name=M4 L=3 W=16 nf=4 mult=1 ad=2.32 pd=17.16 as=3.48 ps=25.74 nrd=0.01812 nrs=0.01812 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {75 um2, strong inversion: 0.25 mV at the input} 1820 -255 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 200 30 0 0 {name=M4 L=3.75 W=20 nf=4 mult=1 ad=2.9 pd=21.16 as=4.35 ps=31.74 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 220 0 0 1 {name=l29 lab=x}
 C {devices/lab_pin.sym} 180 30 0 0 {name=l30 lab=d1}
 C {devices/lab_pin.sym} 220 60 0 1 {name=l31 lab=vss}
 C {devices/lab_pin.sym} 220 30 0 1 {name=l32 lab=vss}
-T {strong inversion, small offset share} 140 75 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 620 30 0 0 {name=M6 L=0.75 W=13.5 nf=4 mult=1 ad=1.957 pd=14.66 as=2.936 ps=21.99 nrd=0.02148 nrs=0.02148 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {75 um2, strong inversion: 0.25 mV at the input} 140 75 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 620 30 0 0 {name=M6 L=0.75 W=10.5 nf=4 mult=1 ad=1.523 pd=11.66 as=2.284 ps=17.49 nrd=0.02762 nrs=0.02762 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 640 0 0 1 {name=l33 lab=out}
 C {devices/lab_pin.sym} 600 30 0 0 {name=l34 lab=x}
 C {devices/lab_pin.sym} 640 60 0 1 {name=l35 lab=vss}
 C {devices/lab_pin.sym} 640 30 0 1 {name=l36 lab=vss}
-T {Vgs equal to M3 at every corner} 560 75 0 0 0.2 0.2 {}
+T {narrow on purpose: input error
+-60 to -125 uV at Vc = 0.1 V} 560 75 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1040 30 0 0 {name=M7 L=1 W=192 nf=12 mult=1 ad=27.84 pd=195.5 as=32.48 ps=228.1 nrd=0.00151 nrs=0.00151 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1060 0 0 1 {name=l37 lab=vdd}
 C {devices/lab_pin.sym} 1020 30 0 0 {name=l38 lab=ib}
@@ -65,10 +66,10 @@ C {devices/lab_pin.sym} 1460 0 0 1 {name=l41 lab=x}
 C {devices/lab_pin.sym} 1460 60 0 1 {name=l42 lab=z}
 C {devices/lab_pin.sym} 1440 30 0 0 {name=l43 lab=vss}
 T {4.5 k, under 1/(0.45 gm1)} 1400 75 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1880 30 0 0 {name=CC model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1880 30 0 0 {name=CC model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1880 0 0 1 {name=l44 lab=z}
 C {devices/lab_pin.sym} 1880 60 0 1 {name=l45 lab=out}
-T {0.81 pF, 55 deg at beta 0.45} 1820 75 0 0 0.2 0.2 {}
+T {0.97 pF, 12 dB gain margin at Vc = 1.0 V} 1820 75 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 200 360 0 0 {name=MSB L=0.15 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 220 330 0 1 {name=l46 lab=vdd}
 C {devices/lab_pin.sym} 180 360 0 0 {name=l47 lab=en}
