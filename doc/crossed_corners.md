@@ -137,3 +137,38 @@ low poly. The power row binds at tt alone.
 | fs_hot | 0.856 mW | 0.850 mW | 0.749 mW |
 | tt_cold | 1.013 mW | 1.001 mW | 0.893 mW |
 | tt_hot | 0.903 mW | 0.892 mW | 0.780 mW |
+
+## Larger OTA_lin pair and load
+
+OTA_lin grew for offset (pair 336/1.75 um, load 20/3.75 um, Miller
+capacitor 0.97 pF, M6 10.5 um), so we ran `signoff run
+signoff/sesvat_cross.toml` once more, outside CI, on commit d002c7a of the
+branch low-end (extracted core, other cells schematic). Every row is met at
+every crossing. The bias cell did not change, so the power runs of the
+previous section stand.
+
+Attenuation at Vc = 0.1 V falls by 0.12 to 0.34 dB, since OTA_lin's input
+error there is now slightly negative. The linearity loop's margin falls by
+3.1 to 4.1 degrees and the V-to-I's by 2.0 to 3.3 degrees. The tightest
+figure is the linearity loop's margin at ss_hot_lowres (59.3 degrees).
+
+| corner | drop ratio | headroom (V) | att 0.1 V (dB) | att 1.0 V (dB) | law (dB) | S11 (dB) | PM lin (deg) | PM mat (deg) | PM V-to-I (deg) |
+|---|---|---|---|---|---|---|---|---|---|
+| ff_cold_highres | 0.307 | 0.882 | 2.94 | 14.44 | 0.32 | -21.1 | 72.3 | 76.0 | 78.2 |
+| ff_hot_highres | 0.255 | 0.834 | 3.01 | 14.57 | 0.20 | -19.0 | 67.9 | 79.7 | 83.2 |
+| ff_hot_lowvdd_highres | 0.255 | 0.634 | 3.00 | 14.56 | 0.20 | -19.0 | 67.8 | 79.5 | 83.1 |
+| ff_hot_lowvdd_lowres | 0.197 | 0.486 | 3.03 | 14.68 | 0.16 | -21.9 | 61.5 | 70.7 | 82.0 |
+| fs_cold | 0.248 | 0.536 | 2.96 | 14.61 | 0.20 | -21.0 | 69.0 | 70.9 | 77.8 |
+| fs_hot | 0.201 | 0.440 | 2.95 | 14.54 | 0.25 | -20.5 | 64.6 | 74.7 | 83.2 |
+| sf_cold | 0.253 | 0.635 | 2.94 | 14.53 | 0.25 | -22.2 | 66.8 | 70.5 | 77.5 |
+| sf_hot | 0.206 | 0.549 | 2.98 | 14.58 | 0.23 | -21.7 | 63.8 | 74.5 | 83.1 |
+| ss_cold_lowres | 0.211 | 0.469 | 3.06 | 14.86 | 0.26 | -18.8 | 62.3 | 64.7 | 77.6 |
+| ss_hot_lowres | 0.170 | 0.310 | 3.05 | 14.73 | 0.13 | -21.0 | 59.3 | 69.8 | 83.4 |
+| tt_cold | 0.250 | 0.686 | 2.95 | 14.57 | 0.22 | -21.6 | 68.0 | 70.8 | 77.7 |
+| tt_hot | 0.203 | 0.595 | 2.98 | 14.59 | 0.23 | -21.1 | 64.1 | 74.8 | 83.2 |
+
+The step testbenches, which carry the tone, were not run at the crossings.
+At ss_hot_lowres the small-signal figure at 0.1 V (3.05 dB) is the highest
+of the crossings, so with the 0.2 to 0.25 dB that the tone adds at the
+locked corners it would sit near the 3.3 dB of the rows at the operating
+level.

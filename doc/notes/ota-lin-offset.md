@@ -19,10 +19,10 @@ the loop crosses over at 6 to 25 MHz:
 
 ## Trials
 
-Each trial changed OTA_lin alone and was judged on the `loop_lin` deck at the
-corner, with the extracted core and the other cells schematic (branch
-low-end, before the first commit of this work). Margins are at Vc = 1.0 V,
-where every trial had its worst.
+Each trial made one change to a9e4d70, in OTA_lin or, in the last row, in
+the bias cell, and was judged on the `loop_lin` deck at the corner with the
+extracted core and the other cells schematic. Not every trial ran at every
+corner. Margins are at Vc = 1.0 V, where every trial had its worst.
 
 | trial | margin, tt | margin, worst corner | outcome |
 |---|---|---|---|
@@ -51,10 +51,28 @@ well as gm1, so it loses margin rather than gaining it.
   on systematic offset).
 
 The estimated offset sigma falls from 0.50 to 0.42 mV. The price is the loop
-crossover at Vc = 0.1 V, 22 to 27 % lower (0.57 MHz against 0.75 MHz at tt),
+crossover at Vc = 0.1 V, 25 to 35 % lower (0.53 MHz against 0.75 MHz at tt),
 which the settling rows can afford.
 
-A sigma of 0.3 dB at Vc = 0.1 V would need about 0.3 mV of input offset,
-that is a pair of about 1200 um2 a side. Its capacitance on rep would put the
-rep pole near 50 MHz at Vc = 1.0 V, and we found no compensation of this
-amplifier that keeps 55 degrees with it.
+A sigma of 0.3 dB at Vc = 0.1 V asks for about 0.3 mV of input offset, for
+example a pair of about 1000 um2 a side with a load of 200 um2. That puts the
+rep pole near 60 MHz and the mirror pole near 20 MHz at Vc = 1.0 V, and the
+trials above show that this amplifier cannot keep 55 degrees with either.
+
+## Results
+
+Before is the CI run of a9e4d70, after the runs of the branch low-end at its
+OTA_lin commit. Sigma is over the 30 fixed-seed samples at each corner.
+
+| corner | sigma 0.1 V | sigma 0.55 V | linearity margin | V-to-I margin | settling, step down |
+|---|---|---|---|---|---|
+| tt | 0.44 to 0.38 dB | 0.35 to 0.34 dB | 69.2 to 65.5 deg | 84.3 to 81.9 deg | 0.065 to 0.082 dB |
+| ss_cold | 0.44 to 0.38 dB | 0.39 to 0.39 dB | 74.3 to 70.4 deg | 82.8 to 79.9 deg | 0.060 to 0.113 dB |
+| ss_hot | 0.45 to 0.39 dB | 0.33 to 0.32 dB | 68.9 to 65.8 deg | 86.3 to 84.3 deg | 0.066 to 0.003 dB |
+| ff_cold | 0.45 to 0.39 dB | 0.40 to 0.39 dB | 68.3 to 64.2 deg | 78.8 to 75.4 deg | 0.014 to 0.033 dB |
+| ff_hot | 0.44 to 0.38 dB | 0.33 to 0.32 dB | 65.1 to 61.5 deg | 84.3 to 82.1 deg | 0.054 to 0.057 dB |
+
+The sigma at 0.1 V misses the 0.3 dB that the project's stretch row asks,
+and 6 of the 30 samples still exceed 3.5 dB small-signal at every corner,
+against 9 to 13 before. The step down at ss_cold settles to 0.113 dB,
+against 0.060 dB before, in line with the lower crossover at 0.1 V.

@@ -9,23 +9,30 @@ the operating level.
 ## Where the level dependence comes from
 
 We ran the whole circuit at ss_hot and Vc = 0.1 V for 0.8 us from its
-operating point with the tone at -15 dBm and at -35 dBm (branch low-end,
-OTA_lin with M6 at 12 um, extracted core). The attenuation over the last
-20 ns was 3.376 dB and 3.126 dB. The mean levels of the loop nodes over the
-last 100 ns hardly moved:
+operating point with the tone at -15 dBm and at -35 dBm (branch low-end at
+its OTA_lin commit, extracted core). The attenuation over the last 20 ns was
+3.271 dB and 3.018 dB. The mean levels of the loop nodes over the last
+100 ns hardly moved:
 
 | node | -35 dBm | -15 dBm |
 |---|---|---|
-| g_lin | 1206.67 mV | 1206.38 mV |
-| g_br | 1186.97 mV | 1187.27 mV |
-| g_mat | 739.55 mV | 739.55 mV |
-| g_sh | 718.37 mV | 719.76 mV |
-| rep | 2.471 mV | 2.470 mV |
+| g_lin | 1231.55 mV | 1231.30 mV |
+| g_br | 1211.50 mV | 1211.78 mV |
+| g_mat | 736.15 mV | 736.16 mV |
+| g_sh | 714.97 mV | 716.40 mV |
+| rep | 2.371 mV | 2.371 mV |
 | mrep | 25.204 mV | 25.202 mV |
 
-Both loops hold their replicas, so the 0.25 dB is in the RF devices
-themselves, which the replicas copy only at DC. The RF devices are in the
-core and are not changed here.
+Both loops hold their replicas, so the 0.25 dB is in the RF devices, which
+the replicas copy only at DC. The 1 GHz phasors at rf_in, the arms' midpoint
+and rf_out, taken with 50 ohm arms, give the bridge the same 26.3 ohm at
+both levels. The shunt falls from 127 to 103 ohm (real part) with 39 mV of
+swing at the midpoint, against 4 mV at -35 dBm. The level dependence is
+therefore the shunt's alone, as the plan suspected. At Vc = 0.1 V the shunt
+runs at its smallest overdrive, and its conductance rises with the swing.
+The shunt is in the core, and nothing in OTA_lin or the bias cell changes
+its overdrive, so it was not reduced here. More overdrive for the shunt at the low end
+is where a fix would have to start.
 
 ## What we changed
 
@@ -38,3 +45,23 @@ core and are not changed here.
   setting by the same share rather than the low end alone. A current that
   raises the replica side of the comparison through a small resistor in the
   rep sense line would give the right sign with a PMOS source.
+
+## Results
+
+Settled attenuation with the -15 dBm tone, the worse of `step_up` and
+`step_down` at each end, against the small-signal figure of `sparam`. The
+a9e4d70 columns come from the CI run of that commit, the new ones from runs
+of the branch low-end at its OTA_lin commit (extracted core, other cells
+schematic).
+
+| corner | 0.1 V tone, a9e4d70 | 0.1 V tone, now | 0.1 V small-signal, now | 1.0 V tone, a9e4d70 | 1.0 V tone, now |
+|---|---|---|---|---|---|
+| tt | 3.40 dB | 3.22 dB | 2.97 dB | 14.31 dB | 14.29 dB |
+| ss_cold | 3.36 dB | 3.23 dB | 2.98 dB | 14.23 dB | 14.22 dB |
+| ss_hot | 3.51 dB | 3.27 dB | 3.01 dB | 14.24 dB | 14.20 dB |
+| ff_cold | 3.40 dB | 3.27 dB | 3.01 dB | 14.60 dB | 14.60 dB |
+| ff_hot | 3.51 dB | 3.26 dB | 3.04 dB | 14.48 dB | 14.45 dB |
+
+The rows at the operating level (at most 3.3 dB at 0.1 V, at least 14.1 dB
+at 1.0 V) are met at every corner, with 0.03 dB to spare at ff_cold and
+ss_hot. That is thin, and the level dependence itself is untouched.
