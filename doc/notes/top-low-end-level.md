@@ -65,3 +65,9 @@ schematic).
 The rows at the operating level (at most 3.3 dB at 0.1 V, at least 14.1 dB
 at 1.0 V) are met at every corner, with 0.03 dB to spare at ff_cold and
 ss_hot. That is thin, and the level dependence itself is untouched.
+
+The negative input error also lowers attenuation at 0.91 V slightly, where
+`main` already reads below the law. Its worst error rose from 0.42 to
+0.44 dB at tt, 0.49 to 0.52 dB at ss_cold and 0.45 to 0.49 dB at ss_hot
+(same runs). The law row of `sparam` reads 0.15 to 0.22 dB at the five
+corners.
