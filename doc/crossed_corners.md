@@ -142,8 +142,8 @@ low poly. The power row binds at tt alone.
 
 OTA_lin grew for offset (pair 336/1.75 um, load 20/3.75 um, Miller
 capacitor 0.97 pF, M6 10.5 um), so we ran `signoff run
-signoff/sesvat_cross.toml` once more, outside CI, on commit d002c7a of the
-branch low-end (extracted core, other cells schematic). Every row is met at
+signoff/sesvat_cross.toml` once more, outside CI, on commit d002c7a
+(extracted core, other cells schematic). Every row is met at
 every crossing. The bias cell did not change, so the power runs of the
 previous section stand.
 

@@ -9,7 +9,7 @@ configuration.
 
 ## Where the time goes
 
-The run times below come from the run folders of the CI run of a9e4d70 (the
+The run times below come from the run folders of a whole sign-off run of a9e4d70 made here (the
 time from the deck being written to its log being closed). That run used
 `-j 4` on a machine shared with other work, about as loaded as a CI run with
 `-j 8`. Its times predict 46 minutes for the whole CI run (see Estimate),
@@ -71,8 +71,8 @@ time-out (30 minutes by default).
 
 ## Figures before and after
 
-"a9e4d70" is the CI run of a9e4d70, and "ci-time" is `signoff sim` of each
-changed testbench at the five locked corners on branch ci-time, with the
+"a9e4d70" is that whole sign-off run of a9e4d70, and "ci-time" is `signoff sim` of each
+changed testbench at the five locked corners on commit bb38df7, with the
 extracted core. The change column is the largest difference at any corner.
 
 | testbench | figure | a9e4d70, worst (corner) | ci-time, worst (corner) | change |
@@ -96,12 +96,12 @@ do not change. The two-tone figures move both ways with the step, by at most
 
 `main`, `step_up` and `step_down` read absolute attenuation with a -15 dBm
 tone at a 20 ps step, and these figures depend on the step. A 2 us run from
-the operating point at Vc = 0.91 V (branch ci-time, tt, extracted core)
+the operating point at Vc = 0.91 V (commit bb38df7, tt, extracted core)
 settles at 13.755 dB with a 10 ps step, 13.737 dB at 20 ps and 13.868 dB at
 50 ps, against 14.020 dB small-signal in `sparam` of the a9e4d70 run. So
 the 20 ps figures are themselves about 0.02 dB from a finer step, and any
 coarser step moves them by more than the 0.02 dB we allow. `main` at 50 ps on
-branch ci-time, against the CI run of a9e4d70 at 20 ps, reads (in dB):
+commit bb38df7, against the whole run of a9e4d70 at 20 ps, reads (in dB):
 
 | corner | att_vc019_db | att_vc055_db | att_vc091_db | att_err_db |
 |---|---|---|---|---|
@@ -114,7 +114,7 @@ branch ci-time, against the CI run of a9e4d70 at 20 ps, reads (in dB):
 At 50 ps `main` would take about half its time, and so would the control
 steps, but `main`'s row figure would fall by up to 0.17 dB (ss_hot). We kept
 20 ps. Other solver settings do not help, because device evaluation takes
-70 % of the time of a step. In 0.2 us of `main` at tt on branch ci-time, KLU
+70 % of the time of a step. In 0.2 us of `main` at tt on commit bb38df7, KLU
 in place of the default sparse solver took the same 22,745 iterations and
 saved 0.3 s of 25 s in factoring and solving.
 
@@ -142,5 +142,5 @@ The 20 minute aim is not met by changes that hold the figures within
 0.02 dB. `main`, `step_up`, `step_down` and `enable` still hold 183
 core-minutes at the time step that their figures need, and even with 50 ps
 on `main` and the control steps the whole-circuit configuration alone takes
-23 minutes. A clean-clone run of `.ci/run` on branch ci-time has not been
+23 minutes. A clean-clone run of `.ci/run` on commit bb38df7 has not been
 made, so these figures are estimates.

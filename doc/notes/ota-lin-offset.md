@@ -61,8 +61,8 @@ trials above show that this amplifier cannot keep 55 degrees with either.
 
 ## Results
 
-Before is the CI run of a9e4d70, after the runs of the branch low-end at its
-OTA_lin commit. Sigma is over the 30 fixed-seed samples at each corner.
+Before is a whole sign-off run of a9e4d70 made here, after the runs of
+commit d002c7a (the OTA_lin change). Sigma is over the 30 fixed-seed samples at each corner.
 
 | corner | sigma 0.1 V | sigma 0.55 V | linearity margin | V-to-I margin | settling, step down |
 |---|---|---|---|---|---|

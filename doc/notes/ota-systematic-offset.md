@@ -21,7 +21,7 @@ raises attenuation at 0.1 V by 0.2 to 0.25 dB over its small-signal value
 (see the note on the low end at the operating level), and this moves the low
 end down while the high end moves little. At 1.0 V the same sizing gives
 -94 to -165 uV, under 0.7 % of the 25 mV drop. The table gives the
-operating points of the final sizing (branch low-end, extracted core, no
+operating points of the final sizing (commit d002c7a, extracted core, no
 mismatch).
 
 | corner | error at Vc = 0.1 V | 0.55 V | 1.0 V |

@@ -9,8 +9,8 @@ the operating level.
 ## Where the level dependence comes from
 
 We ran the whole circuit at ss_hot and Vc = 0.1 V for 0.8 us from its
-operating point with the tone at -15 dBm and at -35 dBm (branch low-end at
-its OTA_lin commit, extracted core). The attenuation over the last 20 ns was
+operating point with the tone at -15 dBm and at -35 dBm (commit d002c7a, the
+OTA_lin change, extracted core). The attenuation over the last 20 ns was
 3.271 dB and 3.018 dB. The mean levels of the loop nodes over the last
 100 ns hardly moved:
 
@@ -50,8 +50,8 @@ is where a fix would have to start.
 
 Settled attenuation with the -15 dBm tone, the worse of `step_up` and
 `step_down` at each end, against the small-signal figure of `sparam`. The
-a9e4d70 columns come from the CI run of that commit, the new ones from runs
-of the branch low-end at its OTA_lin commit (extracted core, other cells
+a9e4d70 columns come from a whole sign-off run of that commit made here, the
+new ones from runs of commit d002c7a (extracted core, other cells
 schematic).
 
 | corner | 0.1 V tone, a9e4d70 | 0.1 V tone, now | 0.1 V small-signal, now | 1.0 V tone, a9e4d70 | 1.0 V tone, now |
