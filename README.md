@@ -17,7 +17,12 @@ together reach R1 at Vc = 0.1 V within the amplifier's swing at every
 corner. Two feedback loops set the gates from DC replicas. The linearity
 loop forces the drop of a half-size replica of the bridge to Vc/40 at a
 current copied from ibias, which makes the bridge resistance R1 = 225 ohm per
-volt and lets it track the arms' sheet resistance. The matching loop holds a
+volt and lets it track the arms' sheet resistance. The replica is
+Kelvin-sensed: I_rep is forced on wide wiring, OTA_lin reads the replica's
+drain strap on its own line (rep_s), and the Vc divider returns to the
+replica's source strap (rep_g), so the replica's contacts and straps, drawn
+as the bridge's are per finger, sit inside the sensed resistance and its
+force wiring sits outside. The matching loop holds a
 replica bridged-T scaled by 8 at R1·R2 = (50 ohm)². Each replica's gate is
 offset from the RF device's by n times its own mean channel potential,
 through R_off (fed by a V-to-I that sinks d_ref/R_x) and R_soff, so that a
@@ -28,16 +33,20 @@ unit (res_generic_po, 20 x 19.55 um, three rows of 58 contacts at each end),
 so the replica resistors are exactly eight units in series. The model of
 the kit resistor holds only the body, so the netlists carry each unit's
 ends (end poly and contacts, 5.5 % of the unit at tt) as the model's own
-series term at the corner's contact resistance. The core (RF path and both
-replicas) is drawn in Magic with the kit's device generators and is
-simulated from its extraction.
+series term at the corner's contact resistance, and each unit's
+capacitance to substrate (44.2 fF, from the kit's poly area and sidewall
+values) as half at each end. The core (RF path and both replicas) is drawn
+in Magic with the kit's device generators and is simulated from its
+extraction. Its resistance, which that extraction does not see, is read by
+an own testbench from Magic's resistance extraction, each replica against
+the RF device it copies.
 
 ## Block diagram
 
 ```
    vc ──► ctrl ── d_ref = Vc/40 ──► OTA_lin (−) ──► g_lin ── R_offa ── tap_a ── R_shift ── tap_b ── R_offb ── g_br
    en ──► ctrl ── en_i, en_b, mute clamps  ▲ (+)     │                   │                  │                  │
-                                          rep ◄── replica A half    segment A gate    replica B half    segment B gate,
+                                    rep_s, rep ◄── replica A half    segment A gate    replica B half    segment B gate,
                                                                                                          I_off sink
    d_ref ──► V-to-I (OTA_lin copy, M_vti, R_x) ── I_off = d_ref/R_x
    ibias ──► bias ── I_rep, 2 × I_m, OTA biases scheduled from vc, I_soff
@@ -69,11 +78,11 @@ The top level is `.subckt sesvat vdd vss en vc ibias rf_in rf_out` in
 
 | cell | file | contents |
 |---|---|---|
-| sesvat_core | `xschem/sesvat_core.sch`, drawn in `layout/sesvat_core.tcl` | arms, bridge in two segments (8 and 16 × 2.75/0.15 um), shunt (48 × 2.75/0.15 um), gate feeds, linearity replica (N = 2), matching replica (K = 8), centring chain R_offa, R_shift, R_offb, and R_soff |
-| sesvat_ota_lin | `xschem/sesvat_ota_lin.sch` | two-stage Miller OTA, PMOS input, 0.81 pF with nulling resistor; used for the linearity loop and the V-to-I |
+| sesvat_core | `xschem/sesvat_core.sch`, drawn in `layout/sesvat_core.tcl` | arms, bridge in two segments (8 and 16 × 2.75/0.15 um), shunt (48 × 2.75/0.15 um), gate feeds, linearity replica (N = 2) with its sense ports rep_s and rep_g, kept apart from the force nets by two small res_generic_po (R_frep, R_sg), matching replica (K = 8), centring chain R_offa, R_shift, R_offb, and R_soff |
+| sesvat_ota_lin | `xschem/sesvat_ota_lin.sch` | two-stage Miller OTA, PMOS input pair 336/1.75 um, 0.97 pF with nulling resistor; used for the linearity loop and the V-to-I |
 | sesvat_ota_mat | `xschem/sesvat_ota_mat.sch` | two-stage Miller OTA, 1500 um² input devices for offset, 0.75 pF |
 | sesvat_bias | `xschem/sesvat_bias.sch` | ibias diode, cascoded I_rep and I_m mirrors, OTA biases scheduled from vc, power-down |
-| sesvat_ctrl | `xschem/sesvat_ctrl.sch` | 39:1 divider to d_ref, V-to-I output device and R_x, enable buffers, mute clamps |
+| sesvat_ctrl | `xschem/sesvat_ctrl.sch` | 39:1 divider to d_ref, its bottom (d_gnd) returned to the replica's source sense, V-to-I output device and R_x, enable buffers, mute clamps |
 
 Every MOS carries its junction areas. The drawn core is simulated from our
 own capacitance extraction (`make layout`), and the other cells carry
