@@ -15,9 +15,10 @@ set wr_vecnames
 
 * Steps of 50 ps (20 a period) keep one corner near 6 minutes.
 * The figures compare the output with its own final value, so the
-* integration error of the coarser step cancels. Each run ends at least
-* 1.2 us after the slowest corner (ss_hot) has settled, which the final
-* value needs.
+* integration error of the coarser step cancels. The final value needs
+* 0.5 us of still output at the end of each run. After en rises, the
+* output at ss_hot still creeps up by 0.05 dB in 0.25 us at 3.3 us, so
+* that run is the longer one.
 
 * POWER-UP AT VC = 1.0 V
 tran 50p 4u 0 50p uic
@@ -32,7 +33,7 @@ set appendwrite
 alter @vvdd[pwl] = [ 0 $&supply 10u $&supply ]
 alter @ven[pwl] = [ 0 0 50n 0 60n $&supply ]
 alter @vvc[pwl] = [ 0 0.55 10u 0.55 ]
-tran 50p 3.5u 0 50p
+tran 50p 5u 0 50p
 linearize v(vdd) v(en) v(vc_dac) v(src) v(rf_out)
 wrdata enable.txt v(vdd) v(en) v(vc_dac) v(src) v(rf_out)
 .endc
