@@ -7,8 +7,10 @@ and the drawn core a fourth time, and the resized devices and resistor unit
 a fifth time, each time by reading and hand arithmetic only. Each finding
 below is a failing case worked through the plan, with its severity, the
 change it led to, and the testbench or run of the configurations under
-``signoff/`` that shows whether it is fixed. The last two tables hold
-cases found in runs on the extracted core rather than by review. Measured
+``signoff/`` that shows whether it is fixed. Two tables hold cases found
+in runs on the extracted core rather than by review. The last two hold the
+review of the landed design, with resistance extraction and transient runs,
+and the cases that its fixes met. Measured
 figures are in the README's results table and in ``signoff/pending`` where
 a row is still missed.
 
@@ -434,3 +436,265 @@ the enable note; none of them is in the circuit.
      - Fitted series terms in R1 and R2. Their physical cause is not
        pinned down. The model note records it.
      - ``model`` at every corner
+
+Review of the landed design
+---------------------------
+
+The landed design was read again as built, with a resistance extraction of
+the core (``make layout-rc``) and transient runs with the -15 dBm tone of
+the two-tone rows at the hot corners. Each finding is listed under the
+project's own number. Those marked as planned are not changed in this round
+and are left for the work on the RF hold, supply rejection and the 30 dB
+cascade.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 18
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 34
+     - The wiring that carries I_rep to and from the linearity replica
+       (the rep bus and the source return, each through one via3 cut and a
+       long metal-4 riser) adds about 13 ohm that the capacitance-only
+       extraction does not see. The resistance extraction of a9e4d70 at tt
+       read the replica 22.8 ohm above the capacitance-only netlist against
+       4.85 ohm for the bridge, so OTA_lin set R1 about 6.5 ohm low (the
+       replica over N read 40.7 % above R1 at Vc = 0.1 V).
+     - serious
+     - Kelvin sense: OTA_lin reads the replica's drain strap on rep_s, the
+       Vc divider returns to its source strap on rep_g, and I_rep's force
+       wiring is wide with via arrays. The replica now reads 9.78 ohm above
+       the capacitance-only netlist at tt (twice the bridge's 4.85 ohm, as
+       a half-size copy must).
+     - own rows ``core_rc_lin`` and ``core_rc_mat`` in
+       ``signoff/sesvat_core.toml`` (``core_rc``, every corner)
+   * - 35
+     - Sensing at the replica's bare terminals would leave the bridge's own
+       series path (contacts, stripes and straps, about 5 ohm in Magic's
+       extraction) outside the copy, 3.81 dB at Vc = 0.1 V at tt.
+     - serious
+     - The sense taps sit where the replica's series path stops copying the
+       bridge's, so its contacts, stripes and straps are inside the sensed
+       path at the bridge's geometry per finger. The linearity replica over
+       N reads within 0.26 to 0.33 % of R1 at the five corners. That the
+       bridge's own buses stay under 0.2 ohm is not shown: the extraction
+       does not separate them from the stripes and contacts, and a hand
+       estimate puts them at 0.2 to 0.35 ohm. They are inside the
+       ``core_rc`` figure, which compares the whole bridge with its copy.
+     - ``core_rc`` at Vc = 0.1, 0.55 and 1.0 V, every corner
+   * - 36
+     - With the -15 dBm tone, Vc = 0.1 V settled at 3.51 dB at ss_hot and
+       ff_hot in ``step_down`` of a9e4d70, over the 3.5 dB row before any
+       mismatch, and the sigma there was 0.44 to 0.45 dB.
+     - serious
+     - OTA_lin's pair and load were made larger (336/1.75 and 20/3.75 um)
+       with 0.97 pF of Miller capacitance, and its systematic error at
+       Vc = 0.1 V was moved from +31 to +177 uV to -60 to -124 uV (M6 at
+       10.5 um). The level dependence was traced to the shunt alone (127 to
+       103 ohm between -35 and -15 dBm at ss_hot, the bridge unmoved); it
+       is not reduced here, because it needs more shunt overdrive at the
+       low end. No offset was added on d_ref. In the clean-clone run of
+       c86271c the tone rows read 3.296 dB at worst (ss_cold) against
+       3.3 dB at Vc = 0.1 V and 14.22 dB (ss_hot) at 1.0 V. The sigma at
+       Vc = 0.1 V reads 0.40 to 0.41 dB on the fixed draw (0.48 to 0.49 dB
+       on two other draws at tt and ss_cold), short of the 0.3 dB aim,
+       because every larger pair or load cost 8 to 15 degrees of
+       linearity-loop margin.
+     - own rows ``att_min_tone_up``, ``att_min_tone_down`` (at most
+       3.3 dB), ``att_max_tone_up``, ``att_max_tone_down`` (at least
+       14.1 dB), every corner; stretch row ``mismatch_vc010`` (0.3 dB aim,
+       printed)
+   * - 37
+     - Every testbench's reference current flows into ibias from t = 0,
+       before vdd rises, so nb and the cascode gates are set up before the
+       supply. The power-up figures of ``main`` and ``enable`` rest on it.
+     - serious
+     - Planned for the next work: the fixture's reference is zero until
+       vdd passes 1.2 V and reaches its value 1 us later, and ``main`` and
+       ``enable`` run under it. Not changed in this round.
+     - ``main`` and ``enable`` under the new fixture (not yet built)
+   * - 38
+     - A gate feed that closes onto a gate held at the opposite rail dumps
+       the gate's charge on a tap whose only DC path is the centring chain
+       (segment B's 77 fF moves g_br by about 0.5 V for 35 ns), and
+       OTA_lin slews g_lin through replica B.
+     - serious
+     - Planned for the next work with the RF hold: buffers copy tap_a,
+       g_br and g_sh onto the feeds before the transmission gates close.
+       Not changed in this round.
+     - ``enable`` at every corner (not yet built)
+   * - 39
+     - 20 mV peak to peak of 1 MHz supply ripple moves the attenuation
+       0.72 dB peak to peak at Vc = 0.1 V (tt) and 1.03 dB at ss_cold.
+       Same as case 30.
+     - serious
+     - Planned for the next work: the entry point is found by AC runs
+       from vdd and removed, with an own row read from AC runs. Not
+       changed in this round.
+     - own ``ripple`` row (not yet built); today ``ds_ripple`` and
+       ``ds_psrr`` (``make datasheet``)
+   * - 40
+     - Everything the revised plan adds would take CI from 45 minutes back
+       over the 30 minute aim.
+     - serious
+     - The control steps and ``enable`` end as soon as their readings
+       allow, the two-tone runs use a 10 ps step, and the drawn core and
+       the crossings run beside the whole circuit. Every changed figure
+       stays within 0.02 dB of attenuation and 0.2 dB of IIP3 of the
+       whole run of a9e4d70. The 20 minute aim is not met: ``main`` and the
+       control steps read absolute attenuation with the -15 dBm tone, and
+       a step coarser than 20 ps moves it by up to 0.17 dB (the CI time
+       note). The clean-clone run of ``.ci/run`` on c86271c took 32 minutes
+       55 seconds on 8 cores. A decision on a coarser step, with a new
+       baseline, is needed before the next work adds more.
+     - wall time of a clean-clone run of ``.ci/run``
+   * - 41
+     - Below about 0.95 V of supply no MOS hold acts, so at power-up the
+       path is the two arms in series (6 dB), 8.8 dB hotter than final at
+       Vc = 1.0 V.
+     - minor
+     - Planned for the next work: the excess is read from the supply at
+       90 %, and the datasheet states the power-up order (RF drive off
+       until the supply is valid).
+     - ``enable`` (not yet changed)
+   * - 42
+     - The second section's through state loses 0.9 to 1.15 dB at ss
+       (a 12 to 16 ohm bridge across about 115 ohm of arms), not 0.5 dB.
+     - minor
+     - Planned for the cascade: the through loss is quoted from the
+       section's own testbench, with a dual-low row at Vc = 0.1 V.
+     - the cascade's configuration (not yet built)
+   * - 43
+     - Muted, the reference current still flows into ibias (about 18 uW
+       from a 1.8 V reference source), and the enabled power figure leaves
+       out the ibias and vc pin currents (about 0.972 mW at tt with them).
+     - minor
+     - Planned for the next work: the datasheet states the pin currents
+       in both states and what the power figure counts.
+     - datasheet (not yet changed)
+   * - 44
+     - Every testbench ties vss to the ports' ground, but the shunt's RF
+       current returns through vss. About 1 nH of common ground inductance
+       costs 0.42 dB at Vc = 1.0 V and 1 GHz.
+     - minor
+     - Planned for the next work: a datasheet run with 0.1 and 0.5 nH
+       between vss and the ports' ground, and the tolerated impedance
+       stated.
+     - datasheet (not yet built)
+   * - 45
+     - Neither Magic nor the kit's model gives the res_generic_po bodies any
+       capacitance to substrate, about 44 fF a unit, so S11 at 3 GHz read
+       optimistic.
+     - minor
+     - 44.2 fF a unit (41.4 fF of area and 2.7 fF of sidewall, from the
+       kit's typical poly values), half at each end of every unit in the
+       extracted netlist. The values are nominal and do not follow the cap
+       corners, because the kit's poly capacitor does not pass the match
+       with the schematic. S11 to 3 GHz at ss_hot moves from -16.84 to
+       -15.65 dB and loop_mat's margin at ff_cold from 65.6 to 64.4 degrees.
+       The schematic draws the capacitors but does not netlist them, so a
+       run with ``--schematic`` leaves them out.
+     - ``sparam`` (``s11_3g``), ``loop_mat``, every corner
+   * - 46
+     - The README said that the model is compared at points the fit never
+       sees, but the fit uses the same control settings at other
+       frequencies.
+     - minor
+     - The README says that 1 GHz is a frequency the fit never sees.
+     - README
+   * - 47
+     - Right after a 0.1 to 1.0 V control step the output reads 1.93 dB
+       at ff_cold and 2.22 dB at tt for about 60 ns, 1.2 to 1.5 dB hotter
+       than the 3.4 dB it started from. Same as case 32.
+     - serious
+     - Planned for the next work: the node that kicks the bridge or shunt
+       the wrong way at a step is traced and its kick removed, with an own
+       row on the worst excess over the hotter settled state.
+     - ``step_up`` and ``step_down`` (row not yet built)
+
+Found in this round's runs and its review
+-----------------------------------------
+
+The first three cases come from the runs of this round. The other three
+come from a review of the as-built change (the Kelvin sense with its two
+separators, the body capacitance and the larger OTA_lin) against the
+specification and the revised plan, by reading and hand arithmetic only.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 18
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 48
+     - The two-tone runs open their 200 ns window before the third-order
+       products have settled. In the whole run of a9e4d70 at tt and ss_hot,
+       IIP3 read over 100 to 200 ns and over 200 to 300 ns differs by 0.5
+       to 3.7 dB.
+     - serious for the figure
+     - None in this round. The rows are met by 6 dB or more at every
+       corner. A longer lead-in costs CI time that the next work must
+       find first.
+     - ``iip3_min``, ``iip3_mid``, ``iip3_max``
+   * - 49
+     - The level dependence at Vc = 0.1 V depends on how the extracted
+       fingers are written. With each device's parallel fingers merged
+       into one instance with nf and summed junctions, ``step_up`` at tt
+       read 3.22 dB before its step against 3.43 dB with one instance a
+       finger, while ``sparam`` moved by under 0.005 dB and S11 by 0.4 dB.
+     - minor
+     - None. The merge was tried to halve CI time and was not kept, since
+       the signed-off netlist must be the extraction as drawn. The
+       difference is a question for the kit's model at the shunt's small
+       overdrive, and the tone rows at 0.1 V are judged on the per-finger
+       netlist.
+     - ``step_up``, ``step_down``
+   * - 50
+     - After OTA_lin grew, ``step_down`` at ss_cold reads 0.113 dB 1 us
+       after the step (0.060 dB before), because the loop's crossover at
+       Vc = 0.1 V fell by 25 to 35 %. On a sample whose OTA_lin offset is
+       2 to 2.5 sigma negative the replica drop at 0.1 V is about 0.6 of
+       nominal, and the review estimates 0.19 to 0.22 dB at 1 us against
+       the 0.2 dB row, which judges the nominal circuit only.
+     - minor
+     - None yet. More scheduled OTA_lin tail at the low end, within the
+       power row, would restore the crossover. The datasheet must state
+       the settling spread until then.
+     - ``step_down`` (nominal); a run on the low-drop samples is not made
+   * - 51
+     - The larger input pair makes a bigger share of the tail-schedule step
+       land on d_ref (0.36 to 0.51 of it, against 0.33 to 0.44), and
+       d_ref recovers only through the divider, so the kick behind case 47
+       lasts 20 to 30 % longer.
+     - minor
+     - Planned with case 47: more capacitance on d_ref (6 to 8 pF) or a
+       slower path for the scheduled current.
+     - ``step_up`` (the step-excess row of case 47, not yet built)
+   * - 52
+     - At Vc = 0.1 V with the -15 dBm tone, a sigma of 0.4 to 0.5 dB on
+       means of 3.26 to 3.30 dB leaves roughly a third of parts over
+       3.5 dB at the operating level. A fixed offset on d_ref would not
+       help, because the 14.1 dB row at 1.0 V has little more room.
+     - serious for yield, no row
+     - None in this round. The shunt's level dependence (case 36) must be
+       reduced first, then the low end recentred.
+     - ``mismatch`` (stretch row ``mismatch_vc010``, printed)
+   * - 53
+     - The review found that no run of the merged change stood behind the
+       0.03 dB of room that the tone rows at Vc = 0.1 V showed on the OTA
+       change alone, while R_sg puts d_ref 0.2 to 0.4 % high. The
+       clean-clone run of c86271c reads 3.296 dB at ss_cold against the
+       3.3 dB row.
+     - serious
+     - None in this round beyond the run itself. The room comes back when
+       the shunt's level dependence (case 36) is reduced. Shortening the
+       divider's bottom unit to absorb R_sg would gain about 0.01 dB.
+     - own rows ``att_min_tone_up`` and ``att_min_tone_down``, every
+       corner

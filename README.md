@@ -119,78 +119,98 @@ records the result in `doc/model_sweep.md`.
 ## Results
 
 All figures below come from one run of `.ci/run` on a clean clone of
-commit fa16a28, with an empty home, which ran `signoff run` on each
-configuration and took 45 minutes. The core is simulated from its
-extraction, with the contacts of its resistor units in the netlist, and the
-other four cells are schematic with estimated wire loads. The tt column is
-the typical corner, and the worst column gives the worst of the five locked
-corners (tt, ss_cold, ss_hot, ff_cold, ff_hot) and where it occurs.
-Mismatch is 30 fixed-seed samples at every corner.
+commit c86271c, with an empty home and a read-only copy of the locked
+limits beside it, which ran `signoff run` on each configuration and took
+32 minutes 55 seconds on 8 cores. The core is simulated from its
+capacitance-only extraction, with the contacts and body capacitance of its
+resistor units in the netlist, and the other four cells are schematic with
+estimated wire loads. The tt column is the typical corner, and the worst
+column gives the worst of the five locked corners (tt, ss_cold, ss_hot,
+ff_cold, ff_hot) and where it occurs. Mismatch is 30 fixed-seed samples at
+every corner.
 
 | row | limit | tt | worst (corner) |
 |---|---|---|---|
-| main: law error from power-up, Vc = 0.19, 0.55, 0.91 V | at most 1 dB | 0.42 dB | 0.49 dB (ss_cold) |
-| attenuation at Vc = 0.1 V | at most 3.5 dB | 3.15 dB | 3.29 dB (ff_hot) |
-| attenuation at Vc = 1.0 V | at least 14 dB | 14.63 dB | 14.55 dB (ss_cold) |
-| law error, Vc = 0.19 to 0.91 V | at most 1 dB | 0.12 dB | 0.22 dB (ff_cold) |
-| S11, 50 MHz to 2 GHz | at most -10 dB | -21.6 dB | -18.8 dB (ss_hot) |
-| S11, 50 MHz to 3 GHz (stretch) | at most -10 dB | -18.2 dB | -16.9 dB (ss_hot) |
-| IIP3 at Vc = 0.1 V | at least +5 dBm | +13.6 dBm | +12.7 dBm (ff_hot) |
-| IIP3 at Vc = 0.55 V | at least +5 dBm | +12.6 dBm | +10.7 dBm (ss_hot) |
-| IIP3 at Vc = 1.0 V | at least 0 dBm | +7.8 dBm | +6.6 dBm (ss_hot) |
-| linearity loop phase margin | at least 55 deg | 69.2 deg | 65.1 deg (ff_hot) |
-| matching loop phase margin | at least 55 deg | 73.5 deg | 65.6 deg (ff_cold) |
-| V-to-I loop phase margin (own row) | at least 55 deg | 84.3 deg | 78.8 deg (ff_cold) |
-| settling 1 us after a 0.1 to 1.0 V step | at most 0.2 dB | 0.001 dB | 0.037 dB (ss_hot) |
-| settling 1 us after a 1.0 to 0.1 V step | at most 0.2 dB | 0.065 dB | 0.066 dB (ss_hot) |
-| attenuation sigma at Vc = 0.55 V, 30 samples a corner | at most 0.5 dB | 0.35 dB | 0.40 dB (ff_cold) |
-| supply power, worst of Vc = 0.1, 0.55, 1.0 V | at most 1.0 mW (tt) | 0.954 mW |  |
-| model against the transistors, attenuation at 1 GHz over Vc = 0.1 to 1.0 V | at most 0.5 dB | 0.089 dB | 0.097 dB (ss_cold) |
+| main: law error from power-up, Vc = 0.19, 0.55, 0.91 V | at most 1 dB | 0.43 dB | 0.50 dB (ss_cold) |
+| attenuation at Vc = 0.1 V | at most 3.5 dB | 2.98 dB | 3.05 dB (ff_hot) |
+| attenuation at Vc = 1.0 V | at least 14 dB | 14.62 dB | 14.55 dB (ss_cold) |
+| law error, Vc = 0.19 to 0.91 V | at most 1 dB | 0.21 dB | 0.21 dB (tt) |
+| S11, 50 MHz to 2 GHz | at most -10 dB | -19.8 dB | -18.2 dB (ss_hot) |
+| S11, 50 MHz to 3 GHz (stretch) | at most -10 dB | -16.4 dB | -15.5 dB (ss_hot) |
+| IIP3 at Vc = 0.1 V | at least +5 dBm | +13.6 dBm | +13.0 dBm (ff_hot) |
+| IIP3 at Vc = 0.55 V | at least +5 dBm | +12.8 dBm | +10.8 dBm (ss_hot) |
+| IIP3 at Vc = 1.0 V | at least 0 dBm | +7.9 dBm | +6.7 dBm (ss_hot) |
+| linearity loop phase margin | at least 55 deg | 65.5 deg | 61.5 deg (ff_hot) |
+| matching loop phase margin | at least 55 deg | 72.7 deg | 64.4 deg (ff_cold) |
+| V-to-I loop phase margin (own row) | at least 55 deg | 81.9 deg | 75.4 deg (ff_cold) |
+| settling 1 us after a 0.1 to 1.0 V step | at most 0.2 dB | 0.009 dB | 0.044 dB (ss_hot) |
+| settling 1 us after a 1.0 to 0.1 V step | at most 0.2 dB | 0.106 dB | 0.133 dB (ss_cold) |
+| attenuation sigma at Vc = 0.55 V, 30 samples a corner | at most 0.5 dB | 0.42 dB | 0.48 dB (ss_cold) |
+| supply power, worst of Vc = 0.1, 0.55, 1.0 V | at most 1.0 mW (tt) | 0.953 mW |  |
+| model against the transistors, attenuation at 1 GHz over Vc = 0.1 to 1.0 V | at most 0.5 dB | 0.089 dB | 0.120 dB (ss_cold) |
 | replica drop over overdrive at Vc = 1.0 V (own row) | at most 1/3 | 0.22 | 0.27 (ss_cold) |
-| output over its final value after en rising or power-up (own row) | at most 0.5 dB | 11.9 dB | 12.2 dB (ss_cold), **missed** |
-| enable time to within 0.2 dB of final (own row) | at most 5 us | 1.89 us | 2.19 us (ss_hot) |
+| attenuation at Vc = 0.1 V, -15 dBm tone, settled, both step testbenches (own rows) | at most 3.3 dB | 3.26 dB | 3.30 dB (ss_cold, 3.296) |
+| attenuation at Vc = 1.0 V, -15 dBm tone, settled, both step testbenches (own rows) | at least 14.1 dB | 14.31 dB | 14.22 dB (ss_hot) |
+| output over its final value after en rising or power-up (own row) | at most 0.5 dB | 12.2 dB | 12.4 dB (ss_cold), **missed** |
+| enable time to within 0.2 dB of final (own row) | at most 5 us | 1.92 us | 2.23 us (ss_hot) |
 
 `signoff run signoff/sesvat.toml` ends SIGNOFF OPEN, open only on the
 enable excess row, which is listed in `signoff/pending`. Three trials to
 remove the excess are recorded in the enable note (`doc/notes/`), and none
-met the row at both slow corners without breaking `main`, so the circuit is
-unchanged. Until it is fixed, the output passes up to 12 dB hot at power-up
-and up to 7 dB hot at en rising, for about 0.1 us, before it settles. All
-three planted faults were caught in this run: the I_rep mirror and the Vc
-divider tap by the law row, and the gated matching slice by LVS.
+met the row at both slow corners without breaking `main`. Until it is
+fixed, the output passes up to 12.4 dB hot at power-up and up to 7.3 dB
+hot at en rising, for about 0.1 us, before it settles. All three planted
+faults were caught in this run: the I_rep mirror and the Vc divider tap by
+the law row, and the gated matching slice by LVS.
 
-The drawn core passes Magic's and KLayout's DRC and LVS, and its own row
-(`signoff/sesvat_core.toml`, the core alone with its gates set from its own
-replicas by ideal amplifiers) reads:
+The drawn core passes Magic's and KLayout's DRC and LVS, and its own
+configuration (`signoff/sesvat_core.toml`) ends SIGNOFF PASS. Its law row
+runs the core alone with its gates set from its own replicas by ideal
+amplifiers. The two resistance rows come from Magic's resistance
+extraction of the drawn core, read at the gate voltages of Vc = 0.1, 0.55
+and 1.0 V, each replica against the RF path it copies.
 
 | row | limit | tt | worst (corner) |
 |---|---|---|---|
-| core alone: law error, Vc = 0.19 to 0.91 V | at most 1 dB | 0.13 dB | 0.20 dB (ff_cold) |
+| core alone: law error, Vc = 0.19 to 0.91 V | at most 1 dB | 0.11 dB | 0.20 dB (ff_cold) |
+| linearity replica's sensed resistance over N against the bridge's R1 (own row) | at most 2 % | 0.29 % | 0.33 % (ss_hot) |
+| matching replica against eight times the RF bridged-T (own row) | at most 2 % | 1.31 % | 1.54 % (ff_cold) |
+
+Before the replica was Kelvin-sensed (commit a9e4d70), the same reading gave
+the linearity replica 32 to 52 % above R1, because the wiring that carries
+I_rep added about 13 ohm to the replica alone. The readings before and
+after are in the layout note.
 
 Figures that no row bounds, from the same run:
 
 | figure | tt | worst (corner) |
 |---|---|---|
-| attenuation sigma at Vc = 0.1 V | 0.44 dB | 0.45 dB (ff_cold) |
-| samples over 3.5 dB at Vc = 0.1 V | 9 of 30 | 13 of 30 (ff_hot) |
-| IIP3 at Vc = 1.0 V against the +10 dBm stretch row | +7.8 dBm | +6.6 dBm (ss_hot), missed |
-| model: bridge ohms per volt of control, fitted | 218.7 | 177.6 to 268.9 over corners |
+| attenuation sigma at Vc = 0.1 V (stretch row, 0.3 dB aim) | 0.40 dB | 0.41 dB (ff_cold), missed |
+| samples over 3.5 dB at Vc = 0.1 V, small-signal | 6 of 30 | 7 of 30 (ff_cold, ff_hot) |
+| IIP3 at Vc = 1.0 V against the +10 dBm stretch row | +7.9 dBm | +6.7 dBm (ss_hot), missed |
 | core area | 41,759 um² | |
 
+The sigma figures rest on one fixed draw of 30 samples. Two further draws
+at tt and ss_cold (`signoff sim ... mismatch --seed 2` and `--seed 3`, same
+commit, outside CI) gave 0.31 to 0.40 dB at Vc = 0.55 V and 0.48 to
+0.49 dB at Vc = 0.1 V, so the draw alone moves these figures by about
+0.1 dB.
+
 At the twelve crossed corners (`signoff/sesvat_cross.toml`, same run) every
-row is met. The tightest figures are the replica drop ratio (0.307 at ff,
-1.9 V, -40 C, high poly), the headroom of the bridge gate (0.31 V at ss,
-1.7 V, 85 C, low poly), attenuation at Vc = 0.1 V (3.36 dB, same corner)
-and the linearity loop's margin (62.9 degrees, same corner). The records
-are in `doc/crossed_corners.md`.
+row is met. The tightest figures are the linearity loop's margin
+(59.3 degrees at ss, 1.7 V, 85 C, low poly), the headroom of the bridge gate
+(0.31 V, same corner), the replica drop ratio (0.307 at ff, 1.9 V, -40 C,
+high poly) and attenuation at Vc = 0.1 V (3.07 dB at ss, 1.7 V, -40 C, low
+poly). The records, with the resistance testbench and the step testbenches
+run once at the crossings outside CI, are in `doc/crossed_corners.md`.
 
 The law error of `main` is larger than that of `sparam`, all of it at
 Vc = 0.91 V, because attenuation there falls by about 0.27 dB at the
--15 dBm level of `main` (a run at tt, design review case 26). The spread at
-Vc = 0.1 V comes mostly from OTA_lin's offset on the 2.5 mV replica drop, so
-9 to 13 of the 30 samples at each corner exceed 3.5 dB there. This is a
-yield loss that no row bounds (design review case 11). The datasheet gives
-the figures that users ask for beyond the rows, among them a sensitivity to
+-15 dBm level of `main` (design review case 26). At Vc = 0.1 V the same
+tone raises attenuation by 0.25 to 0.3 dB, all of it in the shunt, whose
+overdrive is smallest there (case 36), so the own rows at the operating
+level have under 0.01 dB to spare at ss_cold. The datasheet gives the
+figures that users ask for beyond the rows, among them a sensitivity to
 supply ripple near 1 MHz (design review case 30).
 
 ## Running
@@ -201,7 +221,7 @@ packages in `requirements.txt`. On a fresh machine:
 
 | command | what it does |
 |---|---|
-| `make characterise` | installs the Python packages, netlists the schematics, draws and extracts the core, and runs `signoff run` on each configuration: `signoff/sesvat_core.toml` (the drawn core: DRC, LVS, extraction and the core testbench), `signoff/sesvat_cross.toml` (the crossed corners) and `signoff/sesvat.toml` (every locked row at every corner) |
+| `make characterise` | installs the Python packages, netlists the schematics, draws and extracts the core, and runs `signoff run` on each configuration: `signoff/sesvat.toml` (every locked row at every corner) and, beside it at a lower priority, `signoff/sesvat_core.toml` (the drawn core: DRC, LVS, extraction, the core testbench and the resistance testbench) and `signoff/sesvat_cross.toml` (the crossed corners); the whole circuit's report is printed when it ends |
 | `make test` | the unit tests of the measurement code, then the same; this is what CI runs |
 | `make model-sweep` | the model over Vc from 0 to 1.2 V and 10 MHz to 3 GHz at every corner, recorded in `doc/model_sweep.md` (not in CI) |
 | `make datasheet` | the datasheet's own testbenches at tt and its curves from a whole run (not in CI); `make datasheet-plots` redraws only the curves |
@@ -212,12 +232,18 @@ figure and reason, in `signoff/pending`. While designing, `make sim
 BENCH=main CORNER=tt` runs one testbench at one corner, `make layout`
 redraws the core, `make layout-png` redraws its picture and `make
 layout-rc` repeats the resistance extraction recorded in the layout note.
+CI takes about 33 minutes on 8 cores, over the specification's aim of 30.
+Most of it is the transient testbenches with the 1 GHz tone (`main`, the
+two control steps and `enable`), whose attenuation depends on the time step
+(the CI time note).
 
 The testbenches are plain ngspice decks in `benches/`. Each drives the top
 level with 50 ohm ports, vc through 1 kohm, and ibias from an ideal 1.2 V
 over a res_generic_po at the same corner and temperature, its current copied
 into the pin. The core testbench (`benches/core.sp`) drives the core alone,
-its gates set from its own replicas by ideal amplifiers. Figures are
+its gates set from its own replicas by ideal amplifiers, and the
+resistance testbench (`benches/core_rc.sh`) reads Magic's resistance
+extraction of the core in the same way. Figures are
 extracted from the waveforms by the Python package `measure/`, which also
 holds the model's fit. Both have their own tests in `tests/`, and
 `model/sesvat_tb.sv` checks the model against closed-form values in Icarus

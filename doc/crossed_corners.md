@@ -172,3 +172,29 @@ At ss_hot_lowres the small-signal figure at 0.1 V (3.05 dB) is the highest
 of the crossings, so with the 0.2 to 0.25 dB that the tone adds at the
 locked corners it would sit near the 3.3 dB of the rows at the operating
 level.
+
+## Replica against the RF path, resistance extraction
+
+With the replica Kelvin-sensed, we ran the core's resistance testbench
+(`core_rc`) once at the twelve crossings, outside CI, on commit c86271c
+with `signoff sim` and a scratch configuration that holds the crossings
+and this testbench. Both own rows (at most 2 %) are met at every crossing.
+The figures are the worst over Vc = 0.1, 0.55 and 1.0 V.
+
+| corner | linearity replica over N against R1 (%) | matching replica against 8 x RF (%) |
+|---|---|---|
+| ff_cold_highres | 0.32 | 1.19 |
+| ff_hot_highres | 0.32 | 1.10 |
+| ff_hot_lowvdd_highres | 0.32 | 1.10 |
+| ff_hot_lowvdd_lowres | 0.29 | 1.42 |
+| fs_cold | 0.29 | 1.37 |
+| fs_hot | 0.31 | 1.26 |
+| sf_cold | 0.29 | 1.37 |
+| sf_hot | 0.31 | 1.26 |
+| ss_cold_lowres | 0.26 | 1.57 |
+| ss_hot_lowres | 0.30 | 1.36 |
+| tt_cold | 0.29 | 1.37 |
+| tt_hot | 0.31 | 1.26 |
+
+The matching replica reads 1.0 to 1.6 % above the RF bridged-T at every
+corner, highest where the poly is low, as it does at the locked corners.

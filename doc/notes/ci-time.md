@@ -144,3 +144,21 @@ core-minutes at the time step that their figures need, and even with 50 ps
 on `main` and the control steps the whole-circuit configuration alone takes
 23 minutes. A clean-clone run of `.ci/run` on commit bb38df7 has not been
 made, so these figures are estimates.
+
+## Measured
+
+The first clean-clone run of `.ci/run` with these changes and the larger
+OTA_lin failed on `enable` at ss_hot. After en rises the output there still
+creeps up by 0.05 dB in 0.25 us at 3.3 us, so the 3.5 us run gave no final
+value. That run now ends at 5 us. The second clean-clone run, on commit
+c86271c, passed in 32 minutes 55 seconds on 8 cores, against the estimate of
+34 to 37 minutes. It includes the resistance testbench of the core, about a
+minute a corner.
+
+We also tried merging each device's parallel fingers in the extracted
+netlist into one instance with nf and summed junction areas, as the
+schematic writes them. It halved the run time of `sparam` and `step_up`
+(102 s against 187 s for both at tt), but `step_up` read 3.22 dB before its
+step against 3.43 dB with one instance a finger, while `sparam` moved by
+under 0.005 dB and S11 by 0.4 dB. The signed-off netlist must be the
+extraction as drawn, so the merge was not kept.
