@@ -112,36 +112,38 @@ The specification binds these rows at every corner, on the extracted core.
 The tt column is the typical corner, and the worst column gives the worst of
 the five locked corners and where it occurs.
 
-Source: one run of the CI job (`.ci/run`) on a clean clone of commit
-fa16a28, which runs `signoff run` on each configuration. The core (RF path
-and replicas) is simulated from its extraction, and the other four cells
-are schematic with estimated wire loads. Mismatch is 30 fixed-seed samples
-at every corner. The model row compares the model with these same
-transistors.
+Source: one run of `.ci/run` on a clean clone of commit c86271c, which
+runs `signoff run` on each configuration. The core (RF path and replicas)
+is simulated from its extraction, and the other four cells are schematic
+with estimated wire loads. Mismatch is 30 fixed-seed samples at every
+corner. The model row compares the model with these same transistors. The
+two rows at the operating level read the settled attenuation with the
+-15 dBm tone of the two-tone rows, in both control-step testbenches.
 
 | row | limit | tt | worst (corner) |
 |---|---|---|---|
-| law error from power-up, whole circuit, -15 dBm tone, Vc = 0.19, 0.55, 0.91 V | at most 1 dB | 0.42 dB | 0.49 dB (ss_cold) |
-| attenuation at 1 GHz, Vc = 0.1 V | at most 3.5 dB | 3.15 dB | 3.29 dB (ff_hot) |
-| attenuation at 1 GHz, Vc = 1.0 V | at least 14 dB | 14.63 dB | 14.55 dB (ss_cold) |
-| law error at 1 GHz, Vc = 0.19 to 0.91 V | at most 1 dB | 0.12 dB | 0.22 dB (ff_cold) |
-| S11, 50 MHz to 2 GHz, Vc = 0.1 to 1.0 V | at most -10 dB | -21.6 dB | -18.8 dB (ss_hot) |
-| S11, 50 MHz to 3 GHz (stretch) | at most -10 dB | -18.2 dB | -16.9 dB (ss_hot) |
-| two-tone IIP3, Vc = 0.1 V | at least +5 dBm | +13.6 dBm | +12.7 dBm (ff_hot) |
-| two-tone IIP3, Vc = 0.55 V | at least +5 dBm | +12.6 dBm | +10.7 dBm (ss_hot) |
-| two-tone IIP3, Vc = 1.0 V | at least 0 dBm | +7.8 dBm | +6.6 dBm (ss_hot) |
-| two-tone IIP3, every setting (stretch) | at least +10 dBm | +7.8 dBm | +6.6 dBm (ss_hot), missed |
-| linearity loop phase margin | at least 55 deg | 69.2 deg | 65.1 deg (ff_hot) |
-| matching loop phase margin | at least 55 deg | 73.5 deg | 65.6 deg (ff_cold) |
-| V-to-I loop phase margin | at least 55 deg | 84.3 deg | 78.8 deg (ff_cold) |
-| settling 1 us after a 0.1 to 1.0 V step | at most 0.2 dB | 0.001 dB | 0.037 dB (ss_hot) |
-| settling 1 us after a 1.0 to 0.1 V step | at most 0.2 dB | 0.065 dB | 0.066 dB (ss_hot) |
-| attenuation sigma at Vc = 0.55 V, no trim | at most 0.5 dB | 0.35 dB | 0.40 dB (ff_cold) |
-| supply power, worst of Vc = 0.1, 0.55, 1.0 V | at most 1.0 mW (tt) | 0.954 mW | |
-| replica drop over overdrive at Vc = 1.0 V | at most 1/3 | 0.22 | 0.27 (ss_cold) |
-| model against the extracted transistors, 1 GHz, Vc = 0.1 to 1.0 V | at most 0.5 dB | 0.089 dB | 0.097 dB (ss_cold) |
-| output over its final value after en rising or power-up (own row) | at most 0.5 dB | 11.9 dB | 12.2 dB (ss_cold), missed |
-| enable time to within 0.2 dB of final (own row) | at most 5 us | 1.89 us | 2.19 us (ss_hot) |
+| main: law error from power-up, Vc = 0.19, 0.55, 0.91 V | at most 1 dB | 0.43 dB | 0.50 dB (ss_cold) |
+| attenuation at Vc = 0.1 V | at most 3.5 dB | 2.98 dB | 3.05 dB (ff_hot) |
+| attenuation at Vc = 1.0 V | at least 14 dB | 14.62 dB | 14.55 dB (ss_cold) |
+| law error, Vc = 0.19 to 0.91 V | at most 1 dB | 0.21 dB | 0.21 dB (tt) |
+| S11, 50 MHz to 2 GHz | at most -10 dB | -19.8 dB | -18.2 dB (ss_hot) |
+| S11, 50 MHz to 3 GHz (stretch) | at most -10 dB | -16.4 dB | -15.5 dB (ss_hot) |
+| IIP3 at Vc = 0.1 V | at least +5 dBm | +13.6 dBm | +13.0 dBm (ff_hot) |
+| IIP3 at Vc = 0.55 V | at least +5 dBm | +12.8 dBm | +10.8 dBm (ss_hot) |
+| IIP3 at Vc = 1.0 V | at least 0 dBm | +7.9 dBm | +6.7 dBm (ss_hot) |
+| linearity loop phase margin | at least 55 deg | 65.5 deg | 61.5 deg (ff_hot) |
+| matching loop phase margin | at least 55 deg | 72.7 deg | 64.4 deg (ff_cold) |
+| V-to-I loop phase margin (own row) | at least 55 deg | 81.9 deg | 75.4 deg (ff_cold) |
+| settling 1 us after a 0.1 to 1.0 V step | at most 0.2 dB | 0.009 dB | 0.044 dB (ss_hot) |
+| settling 1 us after a 1.0 to 0.1 V step | at most 0.2 dB | 0.106 dB | 0.133 dB (ss_cold) |
+| attenuation sigma at Vc = 0.55 V, 30 samples a corner | at most 0.5 dB | 0.42 dB | 0.48 dB (ss_cold) |
+| supply power, worst of Vc = 0.1, 0.55, 1.0 V | at most 1.0 mW (tt) | 0.953 mW |  |
+| model against the transistors, attenuation at 1 GHz over Vc = 0.1 to 1.0 V | at most 0.5 dB | 0.089 dB | 0.120 dB (ss_cold) |
+| replica drop over overdrive at Vc = 1.0 V (own row) | at most 1/3 | 0.22 | 0.27 (ss_cold) |
+| attenuation at Vc = 0.1 V, -15 dBm tone, settled, both step testbenches (own rows) | at most 3.3 dB | 3.26 dB | 3.30 dB (ss_cold, 3.296) |
+| attenuation at Vc = 1.0 V, -15 dBm tone, settled, both step testbenches (own rows) | at least 14.1 dB | 14.31 dB | 14.22 dB (ss_hot) |
+| output over its final value after en rising or power-up (own row) | at most 0.5 dB | 12.2 dB | 12.4 dB (ss_cold), **missed** |
+| enable time to within 0.2 dB of final (own row) | at most 5 us | 1.92 us | 2.23 us (ss_hot) |
 
 IIP3 is read from two -15 dBm tones 10 MHz apart about 1 GHz. The phase
 margins are the worst over Vc = 0.1, 0.55 and 1.0 V with the loop broken at
@@ -150,36 +152,36 @@ its amplifier output.
 ## Curves
 
 The curves are drawn by `doc/plot_datasheet.py` from the files that the
-testbenches write. Unless a caption says otherwise they come from the CI
-run of commit fa16a28 that gave the specification table (its folder
-build/signoff/sesvat), with the core simulated from its extraction and the
-OTAs, bias and control cells from their schematics. We call this state
-"extracted core" below. The power curve comes from a `signoff sim` run of
-commit 9eab3aa, whose circuits are those of fa16a28.
+testbenches write. Unless a caption says otherwise they come from the
+clean-clone run of commit c86271c that gave the specification table (its
+folder build/signoff/sesvat), with the core simulated from its extraction
+and the OTAs, bias and control cells from their schematics. We call this
+state "extracted core" below. The power curve comes from a `signoff sim`
+run of the same commit.
 
 ![attenuation against control](datasheet_law.png)
 
 Attenuation at 1 GHz against Vc. Left: the law, the tt points and the band
 of the five locked corners. Right: the distance from the law at each corner,
-with the 1 dB window shaded. Run: the CI run, `sparam` at the five
+with the 1 dB window shaded. Run: the clean-clone run, `sparam` at the five
 corners, extracted core.
 
 ![S21 and S11 against frequency](datasheet_sparam.png)
 
 S21 and S11 from 50 MHz to 3 GHz at Vc = 0.1, 0.55 and 1.0 V, tt. Run: the
-CI run, `sparam` at tt, extracted core.
+clean-clone run, `sparam` at tt, extracted core.
 
 ![IIP3 against control](datasheet_iip3.png)
 
 Two-tone IIP3 against Vc at tt, from -15 dBm tones at 995 and 1005 MHz, with
-the specification's rows and the +10 dBm stretch row. Run: the CI run,
+the specification's rows and the +10 dBm stretch row. Run: the clean-clone run,
 `iip3_min`, `iip3_mid` and `iip3_max` at tt, extracted core. The readings are +13.6, +12.6 and +7.8 dBm.
 
 ![step responses](datasheet_step.png)
 
 Attenuation of a -15 dBm tone at 1 GHz, read over 20 ns windows, for a
 control step from 0.1 to 1.0 V and back at 100 ns, tt. The shaded band is
-0.2 dB about the final value. Run: the CI run, `step_up` and `step_down`
+0.2 dB about the final value. Run: the clean-clone run, `step_up` and `step_down`
 at tt, extracted core.
 
 Note that the attenuation first moves the wrong way at each step. After the
@@ -194,7 +196,7 @@ after the step it is 0.001 dB (up) and 0.065 dB (down) from final. With the
 
 Attenuation of a -15 dBm tone at 1 GHz, read over 20 ns windows, at
 power-up with en tied to the supply (Vc = 1.0 V) and at en rising with the
-supply up (Vc = 0.55 V), tt. Run: the CI run, `enable` at tt, extracted
+supply up (Vc = 0.55 V), tt. Run: the clean-clone run, `enable` at tt, extracted
 core. Both events pass through states hotter than final before they settle
 (see Enable).
 
@@ -219,9 +221,12 @@ simulate.
 
 No row bounds these figures. Most come from the testbenches of
 `doc/datasheet.toml` (`make datasheet`), run with `signoff sim` on commit
-9eab3aa, whose circuits are those of fa16a28, with the core extracted, at
-tt and, where the run is short, at the four other corners. Each section
-names its runs.
+9eab3aa, with the core extracted, at tt and, where the run is short, at the
+four other corners. Each section names its runs. Since then OTA_lin has
+grown for offset and the linearity replica is Kelvin-sensed (commit
+c86271c). Those datasheet testbenches were not run again, so their figures
+describe the earlier circuit. The enable and spread figures below are from
+the run of c86271c.
 
 ### Enable
 
@@ -231,17 +236,17 @@ Vc = 1.0 V, and en rising in 10 ns with the supply up at Vc = 0.55 V. The
 enable time runs from en crossing half the supply, or from the supply
 reaching 90 %, to the output staying within 0.2 dB of its final value. The
 excess is the largest rise of the output over its final value after that
-point. Run: the CI run of fa16a28, extracted core.
+point. Run: the clean-clone run of c86271c, extracted core.
 
 | corner | power-up time | power-up excess | en time | en excess |
 |---|---|---|---|---|
-| tt | 1.12 us | 11.9 dB | 1.89 us | 6.8 dB |
-| ss_cold | 1.50 us | 12.2 dB | 2.16 us | 5.4 dB |
-| ss_hot | 1.57 us | 11.5 dB | 2.19 us | 6.2 dB |
-| ff_cold | 0.79 us | 9.8 dB | 1.64 us | 6.1 dB |
-| ff_hot | 0.83 us | 11.0 dB | 1.70 us | 6.1 dB |
+| tt | 1.27 us | 12.2 dB | 1.92 us | 7.3 dB |
+| ss_cold | 1.65 us | 12.4 dB | 2.19 us | 6.4 dB |
+| ss_hot | 1.75 us | 11.9 dB | 2.23 us | 6.9 dB |
+| ff_cold | 0.91 us | 10.0 dB | 1.66 us | 6.7 dB |
+| ff_hot | 0.94 us | 10.7 dB | 1.73 us | 7.0 dB |
 
-The IP is settled within 2.2 us of en or of the supply at every corner, but
+The IP is settled within 2.3 us of en or of the supply at every corner, but
 on the way the output is not monotonic. While the bias starts, OTA_lin
 overshoots, the bridge conducts harder than its final value and the shunt
 less, so for about 0.1 us the output is up to 12 dB hotter than asked for.
@@ -379,24 +384,24 @@ At the fast corners, with 1.9 V, the power exceeds 1.0 mW.
 
 With no trim, OTA_lin's offset acts on the replica drop of 2.5 mV at
 Vc = 0.1 V, so the spread there is wider than at 0.55 V although the
-attenuation is a quarter as large. We ran
-`signoff sim signoff/sesvat.toml mismatch --corner tt --samples 30` (fixed
-seeds, extracted core):
+attenuation is a quarter as large. The clean-clone run of c86271c
+(`mismatch`, 30 fixed-seed samples, extracted core) reads at tt:
 
 | figure | Vc = 0.55 V | Vc = 0.1 V |
 |---|---|---|
-| mean of 30 samples | 10.95 dB | 3.28 dB |
-| sigma | 0.35 dB | 0.44 dB |
-| lowest, highest | 10.40, 11.75 dB | 2.53, 4.01 dB |
-| samples over 3.5 dB | | 9 of 30 |
+| mean of 30 samples | 10.94 dB | 3.12 dB |
+| sigma | 0.42 dB | 0.40 dB |
+| lowest, highest | 10.11, 11.69 dB | 2.43, 3.80 dB |
+| samples over 3.5 dB | | 6 of 30 |
 
-The mean at 0.1 V sits 0.13 dB above the nominal circuit's 3.15 dB.
-
-The CI run of commit fa16a28 reads a sigma of 0.44 to 0.45 dB at
-Vc = 0.1 V and 9 to 13 of 30 samples over 3.5 dB at the five corners (12 at
-ss_hot, 13 at ff_hot). The 3.5 dB row is judged at the nominal circuit, where it holds
-with 0.21 dB to spare at the worst corner, so it does not catch this yield
-loss.
+At the five corners the sigma at Vc = 0.1 V is 0.40 to 0.41 dB, and 6 or 7
+of 30 samples exceed 3.5 dB. These are small-signal figures. With the
+-15 dBm tone the nominal circuit reads 0.25 to 0.3 dB more at 0.1 V, so
+about a third of parts would exceed 3.5 dB at that level. One draw of 30
+samples is a coarse estimate. Two further draws at tt and ss_cold
+(`--seed 2` and `--seed 3`, outside CI) gave a sigma of 0.48 to 0.49 dB at
+0.1 V and 0.31 to 0.40 dB at 0.55 V. The 3.5 dB row is judged at the
+nominal circuit, so it does not catch this yield loss.
 
 ### Area
 
@@ -410,9 +415,14 @@ The picture is under Curves.
 ## Limitations
 
 - Yield at Vc = 0.1 V. OTA_lin's offset acts on a replica drop of only
-  2.5 mV there, so the attenuation at 0.1 V spreads by about 0.45 dB sigma
-  with no trim, and 9 to 13 of 30 samples at each corner exceed the 3.5 dB
-  row (which is judged at the nominal circuit only). No trim is provided.
+  2.5 mV there, so the attenuation at 0.1 V spreads by 0.4 to 0.5 dB sigma
+  with no trim, and 6 or 7 of 30 samples at each corner exceed the 3.5 dB
+  row small-signal (which is judged at the nominal circuit only). No trim is
+  provided.
+- The low end at the operating level. With the -15 dBm tone the nominal
+  circuit reads 3.26 to 3.30 dB at Vc = 0.1 V, against the project's own
+  3.3 dB rows, because the shunt's resistance falls with the swing at its
+  small overdrive there.
 - Level dependence. The law holds for small signals. At 0 dBm the
   attenuation is 1.2 dB low at Vc = 1.0 V and 0.5 dB high at 0.1 V (tt), 1.5 and 0.6 dB at ss_cold, and at Vc = 0.91 V the -15 dBm tone of the
   whole-circuit bench already reads 0.27 dB less than a -35 dBm tone. The
@@ -420,12 +430,12 @@ The picture is under Curves.
 - Supply ripple. Between about 100 kHz and a few MHz the bridge gate follows
   vdd, so 20 mV peak to peak at 1 MHz moves the attenuation at Vc = 0.1 V by
   0.72 dB (tt) to 1.03 dB (ss_cold) peak to peak.
-- IIP3 at Vc = 1.0 V is +7.8 dBm at tt and +6.6 dBm at ss_hot, which meets
+- IIP3 at Vc = 1.0 V is +7.9 dBm at tt and +6.7 dBm at ss_hot, which meets
   the 0 dBm row but misses the +10 dBm stretch row.
-- The CI job runs longer than the specification's aim of 30 minutes (45
-  minutes for the run of fa16a28). The transient benches dominate: one
-  `step_up` run at tt takes 9.5 minutes on one thread, `enable` about as
-  long, and each runs at five corners.
+- The CI job runs longer than the specification's aim of 30 minutes
+  (33 minutes for the clean-clone run of c86271c). The transient benches
+  with the 1 GHz tone dominate, and their attenuation depends on the time
+  step, so they cannot be coarsened without moving their figures.
 - The layout's resistance figures (the layout note's RC confirmation) are
   relative. Magic's contact model differs from the kit's, so they compare
   drawn resistors with one unit drawn alone, not with the model.
