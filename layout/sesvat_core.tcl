@@ -763,22 +763,7 @@ puts "wrote build/layout/sesvat_core.gds"
 # difference is what the extraction adds in the shunt path: wiring and the
 # transistors' own diffusion contacts.
 if {[info exists ::env(LAYOUT_RC)]} {
-    proc extract_rc {cell} {
-        select top cell
-        extract do local
-        extract do resistance
-        extract all
-        ext2sim labels on
-        ext2sim
-        extresist tolerance 1
-        extresist all
-        ext2spice lvs
-        ext2spice hierarchy off
-        ext2spice subcircuit top on
-        ext2spice cthresh 0
-        ext2spice extresist on
-        ext2spice -o ${cell}_rc.spice
-    }
+    source ../../layout/extract_rc.tcl
     # lone unit
     set CUTS {}
     load lone_unit

@@ -198,3 +198,20 @@ The figures are the worst over Vc = 0.1, 0.55 and 1.0 V.
 
 The matching replica reads 1.0 to 1.6 % above the RF bridged-T at every
 corner, highest where the poly is low, as it does at the locked corners.
+
+## Step testbenches with the tone
+
+`step_up` and `step_down` carry the -15 dBm tone of the two-tone rows, so
+they read the own rows at the operating level. We ran them once at the four
+crossings where those rows have least room, outside CI, on commit c86271c
+with a scratch configuration that holds the crossings and both testbenches.
+Both rows are met at all four, with little room at ff_cold_highres.
+
+| corner | 0.1 V, worse of both (dB) | 1.0 V, worse of both (dB) | settling up (dB) | settling down (dB) |
+|---|---|---|---|---|
+| ss_cold_lowres | 3.296 | 14.692 | 0.002 | 0.049 |
+| ss_hot_lowres | 3.274 | 14.476 | 0.021 | 0.022 |
+| ff_cold_highres | 3.297 | 14.146 | 0.001 | 0.116 |
+| ff_hot_lowvdd_lowres | 3.270 | 14.438 | 0.006 | 0.051 |
+
+The other eight crossings were not run with these testbenches.
