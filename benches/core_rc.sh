@@ -22,8 +22,8 @@ set num_threads=1
 INIT
 
 # DECK
-# xloop holds both loops on the RC netlist as the core bench does, with
-# d_ref referred to rep_g and the divider's current flowing into rep_g.
+# xloop holds both loops on the RC netlist with the core bench's ideal
+# amplifiers, d_ref referred to rep_g and the divider's current into it.
 # The other copies read the RF devices at the replicas' own gate voltages
 # and current density, so that centring is no part of the figures. A
 # copy's g_lin sits I_off x R_offa above the loop's, with the same I_off,
@@ -39,30 +39,9 @@ cat > core_rc.sp <<DECK
 .include $SIGNOFF_NETLIST
 .include sesvat_core_rc.spice
 
-* REFERENCE
-vref ref_top 0 1.2
-xrref ref_top ref_sense sky130_fd_pr__res_generic_po w=2 l=4979
-vref_sense ref_sense 0 0
-.param iref_tt = 9.7205u
-.param i_rep = 55.556u
-.param i_m = 62.5u
-.param i_soff = 2u
-
 * LOOPS
-vvc vc 0 dc 0.1
-bdiv 0 rep_g i = v(vc) / 400k
-edref d_ref rep_g vc rep_g 0.025
-frep 0 rep_f vref_sense {i_rep / iref_tt}
-vrep_meter rep_f rep 0
-blin g_lin 0 v = {vdd} / 2 * (1 + tanh(1e6 * (v(rep_s) - v(d_ref))))
-xrx d_ref x_sense 0 sky130_fd_pr__res_high_po w=1.41 l=85.6
-vx_sense x_sense 0 0
-foff g_br 0 vx_sense 1
-fsoff g_sh 0 vref_sense {i_soff / iref_tt}
-fmrep 0 mrep_f vref_sense {i_m / iref_tt}
-vmrep_meter mrep_f mrep 0
-fmref 0 mref vref_sense {i_m / iref_tt}
-bmat g_mat 0 v = {vdd} / 2 * (1 + tanh(1e6 * (v(mrep) - v(mref))))
+.param loop_gain = 1e6
+.include $root/benches/core_loops.spice
 rin_dc lin 0 50
 rout_dc lout 0 50
 xloop lin lout 0 g_lin g_br g_mat g_sh rep mrep mref rep_s rep_g sesvat_core_rc

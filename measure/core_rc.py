@@ -2,26 +2,22 @@
 
 import numpy as np
 
+from .runs import setting, tag
 from .wrdata import MeasureError, read_blocks, vector
 
 N = 2  # bridge over linearity replica
 LEVELS = (0.10, 0.55, 1.00)
 
 
-def tag(level):
-    return f"vc{round(level * 100):03d}"
-
-
 def _by_level(path):
     table = {}
     for block in read_blocks(path):
-        levels = vector(block, "vc_set")
-        if len(levels) != 1:
-            raise MeasureError(f"{path}: {len(levels)} rows in one control setting")
-        level = round(float(levels[0]), 3)
+        if len(vector(block, "vc_set")) != 1:
+            raise MeasureError(f"{path}: {len(vector(block, 'vc_set'))} rows in one control setting")
+        level = round(setting(block), 3)
         if level in table:
             raise MeasureError(f"{path}: Vc = {level} written twice")
-        table[level] = {name: float(value[0].real) for name, value in block.items()}
+        table[level] = block
     missing = [level for level in LEVELS if level not in table]
     if missing:
         raise MeasureError(f"{path}: no run at Vc = {', '.join(str(level) for level in missing)}")
@@ -29,10 +25,7 @@ def _by_level(path):
 
 
 def _value(row, name):
-    try:
-        return row[name]
-    except KeyError:
-        raise MeasureError(f"no vector {name} among {', '.join(row)}") from None
+    return float(np.real(vector(row, name))[0])
 
 
 def _positive(name, value):
