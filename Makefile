@@ -12,7 +12,10 @@ SHORT_CONFIGS := signoff/sesvat_core.toml signoff/sesvat_cross.toml
 BENCH ?= main
 CORNER ?= tt
 
-.PHONY: all deps netlists sim characterise test unit lock clean layout layout-png layout-rc model-sweep datasheet datasheet-plots
+.PHONY: all deps netlists sim characterise test unit lock clean layout layout-png layout-rc model-sweep datasheet datasheet-plots records
+
+comma := ,
+space := $(subst ,, )
 
 all: netlists
 
@@ -87,6 +90,30 @@ model-sweep: netlists layout
 	  cp -r $(MODEL_RUNS)/$$corner/. build/model_sweep/$$corner/ || status=1; \
 	done; \
 	python3 -m measure.model sweep build/model_sweep doc/model_sweep.md $(MODEL_CORNERS) || status=1; \
+	exit $$status
+
+# RECORDS OF THE TONE TRANSIENTS
+# Too long for CI. The four tone transients at the five corners, each rerun
+# with the tone on throughout, and at three corners rerun at a tenth of the
+# solver tolerance; then CPU time against RECORD_BASE in one run. Recorded in
+# doc/notes/tone-gating.md.
+RECORD_CORNERS := tt ss_cold ss_hot ff_cold ff_hot
+TENTH_CORNERS := tt ss_cold ss_hot
+RECORD_JOBS ?= $(shell nproc)
+RECORD_BASE ?= ef02f34
+
+records: netlists layout
+	@status=0; \
+	signoff sim $(CONFIG) main step_up step_down enable --corner $(subst $(space),$(comma),$(RECORD_CORNERS)) \
+	  -j $(RECORD_JOBS) --out build/records > build/records.log 2>&1 || status=1; \
+	for bench in main step_up step_down enable; do \
+	  case $$bench in step_*) figure=settle ;; *) figure=$$bench ;; esac; \
+	  for corner in $(RECORD_CORNERS); do echo "throughout build/records/spec/$$bench/$$corner $$figure"; done; \
+	  for corner in $(TENTH_CORNERS); do echo "tenth build/records/spec/$$bench/$$corner $$figure"; done; \
+	done | xargs -P $(RECORD_JOBS) -L 1 benches/variant.sh || status=1; \
+	python3 -m measure.compare build/records throughout > build/records.throughout.md || status=1; \
+	python3 -m measure.compare build/records tenth > build/records.tenth.md || status=1; \
+	benches/cpu_time.sh $(RECORD_BASE) "tt ss_hot" $(RECORD_JOBS) || status=1; \
 	exit $$status
 
 # DATASHEET

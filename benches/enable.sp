@@ -1,11 +1,16 @@
 * sesvat enable: power-up with en tied to the supply, then en rising with the supply up
 .include harness.spice
+.include tone.spice
+.include tran.spice
 
 vvdd vdd 0 pwl(0 0 1u {vdd})
 ven en 0 pwl(0 0 1u {vdd})
 vvc vc_dac 0 pwl(0 1.0 10u 1.0)
-* -15 dBm available from 50 ohm
-vsrc src 0 dc 0 sin(0 0.11247 1g)
+
+* TONE
+* On 0.4 us before each event (the supply at 90 %, en rising), and on to the
+* end, since the output is read from the event on.
+vgate tone_on 0 pwl(0 0 0.498u 0 0.5u 1 10u 1)
 
 .control
 set num_threads=1
@@ -13,28 +18,24 @@ save v(vdd) v(en) v(vc_dac) v(src) v(rf_out)
 set wr_singlescale
 set wr_vecnames
 
-* Steps of 50 ps (20 a period) keep one corner near 6 minutes.
-* The figures compare the output with its own final value, so the
-* integration error of the coarser step cancels. The final value needs
-* 0.5 us of still output at the end of each run. After en rises, the
-* output at ss_hot still creeps up by 0.05 dB in 0.25 us at 3.3 us, so
-* that run is the longer one.
+* The final value needs 0.5 us of still output at the end of each run. After
+* en rises, the output at ss_hot still moves by 0.035 dB over the 0.5 us that
+* end 3.75 us later, so that run ends 4.25 us after en.
 
 * POWER-UP AT VC = 1.0 V
-tran 50p 4u 0 50p uic
-linearize v(vdd) v(en) v(vc_dac) v(src) v(rf_out)
+tran 20p 4u 0 2n uic
 wrdata enable.txt v(vdd) v(en) v(vc_dac) v(src) v(rf_out)
 let supply = v(vdd)[length(v(vdd)) - 1]
 set appendwrite
 
 * EN RISING AT VC = 0.55 V, SUPPLY UP
 * This run starts from the operating point with en low (muted and powered
-* down), and en rises at 50 ns with a 10 ns edge.
+* down), and en rises at 0.45 us with a 10 ns edge.
 alter @vvdd[pwl] = [ 0 $&supply 10u $&supply ]
-alter @ven[pwl] = [ 0 0 50n 0 60n $&supply ]
+alter @ven[pwl] = [ 0 0 0.45u 0 0.46u $&supply ]
 alter @vvc[pwl] = [ 0 0.55 10u 0.55 ]
-tran 50p 5u 0 50p
-linearize v(vdd) v(en) v(vc_dac) v(src) v(rf_out)
+alter @vgate[pwl] = [ 0 0 0.048u 0 0.05u 1 10u 1 ]
+tran 20p 4.7u 0 2n
 wrdata enable.txt v(vdd) v(en) v(vc_dac) v(src) v(rf_out)
 .endc
 .end

@@ -9,13 +9,41 @@ RF_FREQUENCY = 1e9
 WINDOW = 20e-9  # 20 periods of the 1 GHz tone
 
 
+STILL_GAP = 0.1e-6  # a gated reading is read again this much earlier in the same gate
+STILL_DB = 0.01
+
+
 def _att_at(block, start, stop):
     time = vector(block, "time")
     out = tone.amplitude(time, vector(block, "v(rf_out)"), RF_FREQUENCY, start, stop)
     source = tone.amplitude(time, vector(block, "v(src)"), RF_FREQUENCY, start, stop)
-    if out <= 0.0 or source <= 0.0:
+    if out <= 0.0 or source <= 1e-6:
         raise MeasureError(f"no 1 GHz tone from {start:.4g} to {stop:.4g} s")
     return float(rf.attenuation_db(out, source))
+
+
+def _source_amplitude(block, start, stop):
+    return tone.amplitude(vector(block, "time"), vector(block, "v(src)"), RF_FREQUENCY, start, stop)
+
+
+def still_att(block, stop, what):
+    """Attenuation over the window that ends at stop, checked against the same
+    reading STILL_GAP earlier.
+
+    The testbenches switch the tone on only some time before each reading, so
+    a reading counts only where the tone is fully on in both windows and the
+    two agree within STILL_DB.
+    """
+    late = _att_at(block, stop - WINDOW, stop)
+    early = _att_at(block, stop - STILL_GAP - WINDOW, stop - STILL_GAP)
+    sources = [_source_amplitude(block, stop - WINDOW, stop),
+               _source_amplitude(block, stop - STILL_GAP - WINDOW, stop - STILL_GAP)]
+    if abs(sources[0] - sources[1]) > 1e-3 * max(sources):
+        raise MeasureError(f"{what}: the tone is not fully on over both windows before {stop:.4g} s")
+    if abs(late - early) > STILL_DB:
+        raise MeasureError(f"{what}: the attenuation still moves {abs(late - early):.4f} dB over the "
+                           f"{STILL_GAP * 1e6:g} us before {stop:.4g} s")
+    return late, abs(late - early)
 
 
 def envelope(time, out, source, window=WINDOW, step=None, start=None, stop=None, frequency=RF_FREQUENCY):
@@ -48,15 +76,16 @@ def main(path):
     """Worst distance from the law at the end of every control plateau."""
     block = _single(path)
     levels = waveform.plateaus(vector(block, "time"), vector(block, "v(vc_dac)"))
-    figures, worst = {}, 0.0
+    figures, worst, moving = {}, 0.0, 0.0
     for start, stop, level in levels:
-        if stop - start < 2 * WINDOW:
+        if stop - start < STILL_GAP + 2 * WINDOW:
             raise MeasureError(f"the plateau at {level:.3f} V is too short to read")
-        att = _att_at(block, stop - WINDOW, stop)
+        att, drift = still_att(block, stop, f"the plateau at {level:.3f} V")
         error = abs(att - float(rf.law_db(level)))
         figures[f"att_{tag(level)}_db"] = att
-        worst = max(worst, error)
+        worst, moving = max(worst, error), max(moving, drift)
     figures["att_err_db"] = worst
+    figures["still_db"] = moving
     return figures
 
 
@@ -71,7 +100,7 @@ def settle(path, delay=1e-6):
     The final value is read at the end of the run, and the run must be long
     enough for it to hold within FINAL_DRIFT_DB over the last FINAL_SPAN;
     otherwise a slow tail would pass for settled. The level before the step
-    must hold as still over its last two windows.
+    and the final value must also each hold within STILL_DB over STILL_GAP.
     """
     block = _single(path)
     time = vector(block, "time")
@@ -80,16 +109,13 @@ def settle(path, delay=1e-6):
     first, last = levels[0][2], levels[-1][2]
     if levels[-1][1] < time[-1] or tag(first) == tag(last):
         raise MeasureError("the control input does not end on a second level")
-    if start - time[0] < 2 * WINDOW:
+    if start - time[0] < STILL_GAP + 2 * WINDOW:
         raise MeasureError("the run holds too short a time before the step to read its level")
     if time[-1] < start + delay + FINAL_SPAN + WINDOW:
         raise MeasureError("the run ends too soon after the step to give a final value")
-    before = _att_at(block, start - WINDOW, start)
-    sooner = _att_at(block, start - 2 * WINDOW, start - WINDOW)
-    if abs(before - sooner) > FINAL_DRIFT_DB:
-        raise MeasureError(f"the attenuation still moves {abs(before - sooner):.3f} dB before the step")
+    before, still_before = still_att(block, start, "the level before the step")
     after = _att_at(block, start + delay - WINDOW, start + delay)
-    final = _att_at(block, time[-1] - WINDOW, time[-1])
+    final, still_final = still_att(block, time[-1], "the final value")
     earlier = _att_at(block, time[-1] - FINAL_SPAN - WINDOW, time[-1] - FINAL_SPAN)
     if abs(final - before) < 1.0:
         raise MeasureError(f"the attenuation moved only {abs(final - before):.3f} dB over the step")
@@ -98,6 +124,7 @@ def settle(path, delay=1e-6):
                            f"over the last {FINAL_SPAN * 1e6:g} us")
     return {"att_before_db": before, "att_after_db": after, "att_final_db": final,
             "drift_db": abs(final - earlier), "settle_db": abs(after - final),
+            "still_db": max(still_before, still_final),
             f"att_{tag(first)}_db": before, f"att_{tag(last)}_db": final}
 
 
@@ -145,7 +172,7 @@ def enable(path):
         if stop < start + FINAL_SPAN + 2 * WINDOW:
             raise MeasureError("the run ends too soon after the event to give a final value")
 
-        final = _att_at(block, stop - WINDOW, stop)
+        final, _ = still_att(block, stop, f"the final value of the {kind} run")
         earlier = _att_at(block, stop - FINAL_SPAN - WINDOW, stop - FINAL_SPAN)
         if abs(final - earlier) > FINAL_DRIFT_DB:
             raise MeasureError(f"no final value: the attenuation still moves {abs(final - earlier):.3f} dB "

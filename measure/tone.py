@@ -21,8 +21,17 @@ def phasors(time, signal, frequencies, start, stop):
 
     t, y = time[inside], signal[inside]
     fastest = max(frequencies)
-    if np.max(np.diff(t)) > 0.25 / fastest:
-        raise MeasureError(f"sampling step {np.max(np.diff(t)):.3g} s is too coarse for {fastest:.4g} Hz")
+    steps = np.diff(t)
+    if np.max(steps) > 0.25 / fastest:
+        raise MeasureError(f"sampling step {np.max(steps):.3g} s is too coarse for {fastest:.4g} Hz")
+
+    # A solver with step control crowds its points where the waveform bends,
+    # and a least-squares fit over such points weighs those stretches more, so
+    # harmonics leak into the tones. Resample onto an even grid first.
+    if np.ptp(steps) > 1e-3 * np.median(steps):
+        count = int(np.ceil((stop - start) / min(np.median(steps), 0.02 / fastest)))
+        t = start + (stop - start) * np.arange(count) / count
+        y = np.interp(t, time, signal)
     columns = [np.ones_like(t)]
     for frequency in frequencies:
         angle = 2.0 * np.pi * frequency * t

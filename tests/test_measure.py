@@ -53,6 +53,19 @@ def test_tone_amplitude_and_phase():
     assert np.angle(value) == pytest.approx(0.5, abs=1e-6)
 
 
+def test_tone_ratio_from_uneven_steps():
+    even = np.arange(0, 100e-9, 1e-12)
+    phase = 2 * np.pi * 1e9 * even
+    # points crowded where the second harmonic bends, as a solver with step control puts them
+    crowded = even[np.abs(np.sin(2 * phase)) > 0.7][::5]
+    sparse = even[np.abs(np.sin(2 * phase)) <= 0.7][::40]
+    time = np.sort(np.concatenate([crowded, sparse]))
+    source = 0.11 * np.sin(2 * np.pi * 1e9 * time)
+    out = 0.3 * np.sin(2 * np.pi * 1e9 * time + 0.7) + 0.1 * np.cos(4 * np.pi * 1e9 * time + 0.3)
+    ratio = tone.amplitude(time, out, 1e9, 10e-9, 90e-9) / tone.amplitude(time, source, 1e9, 10e-9, 90e-9)
+    assert rf.db(ratio / (0.3 / 0.11)) == pytest.approx(0.0, abs=5e-4)
+
+
 def test_tone_window_outside_the_run_fails():
     time = np.arange(0, 50e-9, STEP)
     with pytest.raises(MeasureError):
@@ -102,11 +115,13 @@ def test_flat_control_has_no_step():
 
 # WHOLE-CIRCUIT RUN
 
-def _tone_run(tmp_path, name, levels, times, att_of_level, stop):
+def _tone_run(tmp_path, name, levels, times, att_of_level, stop, gate=None):
     time = np.arange(0, stop, STEP)
     control = _control(time, levels, times)
     emf = rf.dbm_to_emf(-15.0)
     source = emf * np.sin(2 * np.pi * 1e9 * time)
+    if gate is not None:
+        source = source * np.interp(time, *gate)
     gain = 10 ** (-np.vectorize(att_of_level)(time, control) / 20) / 2
     return write(tmp_path / name, [{"time": time, "v(vc_dac)": control, "v(src)": source, "v(rf_out)": gain * source}])
 
@@ -120,6 +135,46 @@ def test_main_error_from_known_attenuation(tmp_path):
     assert figures["att_vc055_db"] == pytest.approx(rf.law_db(0.55) - 0.7, abs=1e-3)
 
 
+# tone on 0.2 us before the end of each plateau of the main run below, off elsewhere
+MAIN_GATE = ([0, 0.1e-6, 0.102e-6, 0.3e-6, 0.302e-6, 0.4e-6, 0.402e-6, 0.6e-6, 0.602e-6, 0.7e-6, 0.702e-6],
+             [0, 0, 1, 1, 0, 0, 1, 1, 0, 0, 1])
+
+
+def test_main_reads_a_gated_tone(tmp_path):
+    offsets = {0.19: -0.2, 0.55: 0.4, 0.91: 0.1}
+    path = _tone_run(tmp_path, "main.txt", [0.19, 0.55, 0.91], [0.3e-6, 0.6e-6],
+                     lambda t, vc: rf.law_db(vc) + offsets.get(round(vc, 2), 0.0), 0.9e-6, gate=MAIN_GATE)
+    figures = runs.main(path)
+    assert figures["att_err_db"] == pytest.approx(0.4, abs=1e-3)
+    assert figures["att_vc019_db"] == pytest.approx(rf.law_db(0.19) - 0.2, abs=1e-3)
+    assert figures["still_db"] < 1e-3
+
+
+def test_main_reading_still_moving_fails(tmp_path):
+    def drifting(t, vc):
+        return rf.law_db(vc) + (0.15 * t / 1e-6 if round(vc, 2) == 0.55 else 0.0)
+
+    path = _tone_run(tmp_path, "main.txt", [0.19, 0.55, 0.91], [0.3e-6, 0.6e-6], drifting, 0.9e-6)
+    with pytest.raises(MeasureError, match="still moves"):
+        runs.main(path)
+
+
+def test_main_reading_barely_moving_passes(tmp_path):
+    def drifting(t, vc):
+        return rf.law_db(vc) + (0.05 * t / 1e-6 if round(vc, 2) == 0.55 else 0.0)
+
+    figures = runs.main(_tone_run(tmp_path, "main.txt", [0.19, 0.55, 0.91], [0.3e-6, 0.6e-6], drifting, 0.9e-6))
+    assert figures["still_db"] == pytest.approx(0.005, abs=5e-4)
+
+
+def test_main_tone_on_too_late_fails(tmp_path):
+    late = ([0, 0.25e-6, 0.252e-6, 0.9e-6], [0, 0, 1, 1])
+    path = _tone_run(tmp_path, "main.txt", [0.19, 0.55, 0.91], [0.3e-6, 0.6e-6],
+                     lambda t, vc: rf.law_db(vc), 0.9e-6, gate=late)
+    with pytest.raises(MeasureError):
+        runs.main(path)
+
+
 def test_main_without_control_node_fails(tmp_path):
     time = np.arange(0, 1e-7, STEP)
     path = write(tmp_path / "main.txt", [{"time": time, "v(src)": np.sin(time), "v(rf_out)": np.sin(time)}])
@@ -131,7 +186,7 @@ def test_main_without_control_node_fails(tmp_path):
 
 def _step_run(tmp_path, first, last, error_at_1us):
     """Attenuation moves from first to last dB with a time constant that leaves error_at_1us dB at 1 us."""
-    step = 0.1e-6
+    step = 0.5e-6
     tau = 1e-6 / np.log(abs(last - first) / abs(error_at_1us))
 
     def att(t, vc):
@@ -139,7 +194,7 @@ def _step_run(tmp_path, first, last, error_at_1us):
             return first
         return last + (first - last) * np.exp(-(t - step) / tau)
 
-    return _tone_run(tmp_path, "step.txt", [0.1, 1.0], [step], att, 4.1e-6)
+    return _tone_run(tmp_path, "step.txt", [0.1, 1.0], [step], att, 4.5e-6)
 
 
 def test_settle_known_error_both_directions(tmp_path):

@@ -6,10 +6,10 @@ from measure.wrdata import MeasureError
 from wrfile import write
 
 STEP = 25e-12
-STEP_AT = 0.1e-6
+STEP_AT = 0.5e-6
 
 
-def _step_file(tmp_path, levels, first_db, last_db, tau=0.15e-6, early=None, stop=4.1e-6):
+def _step_file(tmp_path, levels, first_db, last_db, tau=0.15e-6, early=None, stop=4.5e-6):
     """A -15 dBm tone through an attenuation that moves from first_db to last_db after the control step."""
     time = np.arange(0, stop, STEP)
     control = np.interp(time, [0.0, STEP_AT, STEP_AT + 10e-9], [levels[0], levels[0], levels[1]])
@@ -53,6 +53,12 @@ def test_other_levels_get_their_own_names(tmp_path):
 def test_level_still_moving_before_the_step_fails(tmp_path):
     with pytest.raises(MeasureError):
         runs.settle(_step_file(tmp_path, [0.1, 1.0], 3.2, 14.8, early=1.0))
+
+
+def test_level_creeping_before_the_step_fails(tmp_path):
+    # 0.1 dB over the 0.5 us before the step: 0.02 dB over the last 0.1 us
+    with pytest.raises(MeasureError, match="still moves"):
+        runs.settle(_step_file(tmp_path, [0.1, 1.0], 3.2, 14.8, early=0.1))
 
 
 def test_final_level_still_moving_fails(tmp_path):
