@@ -94,11 +94,11 @@ model-sweep: netlists layout
 
 # RECORDS OF THE TONE TRANSIENTS
 # Too long for CI. The four tone transients at the five corners, each rerun
-# with the tone on throughout, and at three corners rerun at a tenth of the
-# solver tolerance; then CPU time against RECORD_BASE in one run. Recorded in
-# doc/notes/tone-gating.md.
+# with the tone on throughout and, at tt and the corner that binds it, at a
+# tenth of the solver tolerance (longest runs first); then their CPU time
+# against RECORD_BASE in one run at tt. Recorded in doc/notes/tone-gating.md.
 RECORD_CORNERS := tt ss_cold ss_hot ff_cold ff_hot
-TENTH_CORNERS := tt ss_cold ss_hot
+TENTH_RUNS := enable/tt enable/ss_hot step_down/tt step_down/ss_cold step_up/tt step_up/ss_hot main/tt main/ss_cold
 RECORD_JOBS ?= $(shell nproc)
 RECORD_BASE ?= ef02f34
 
@@ -106,14 +106,17 @@ records: netlists layout
 	@status=0; \
 	signoff sim $(CONFIG) main step_up step_down enable --corner $(subst $(space),$(comma),$(RECORD_CORNERS)) \
 	  -j $(RECORD_JOBS) --out build/records > build/records.log 2>&1 || status=1; \
-	for bench in main step_up step_down enable; do \
-	  case $$bench in step_*) figure=settle ;; *) figure=$$bench ;; esac; \
-	  for corner in $(RECORD_CORNERS); do echo "throughout build/records/spec/$$bench/$$corner $$figure"; done; \
-	  for corner in $(TENTH_CORNERS); do echo "tenth build/records/spec/$$bench/$$corner $$figure"; done; \
-	done | xargs -P $(RECORD_JOBS) -L 1 benches/variant.sh || status=1; \
+	{ for run in $(TENTH_RUNS); do echo "tenth $$run"; done; \
+	  for bench in enable step_down main step_up; do \
+	    for corner in $(RECORD_CORNERS); do echo "throughout $$bench/$$corner"; done; \
+	  done; } \
+	| while read kind run; do \
+	    case $$run in step_*) figure=settle ;; *) figure=$${run%%/*} ;; esac; \
+	    echo "$$kind build/records/spec/$$run $$figure"; \
+	  done | xargs -P $(RECORD_JOBS) -L 1 benches/variant.sh || status=1; \
 	python3 -m measure.compare build/records throughout > build/records.throughout.md || status=1; \
 	python3 -m measure.compare build/records tenth > build/records.tenth.md || status=1; \
-	benches/cpu_time.sh $(RECORD_BASE) "tt ss_hot" $(RECORD_JOBS) || status=1; \
+	benches/cpu_time.sh $(RECORD_BASE) tt $(RECORD_JOBS) || status=1; \
 	exit $$status
 
 # DATASHEET

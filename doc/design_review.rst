@@ -698,3 +698,147 @@ specification and the revised plan, by reading and hand arithmetic only.
        divider's bottom unit to absorb R_sg would gain about 0.01 dB.
      - own rows ``att_min_tone_up`` and ``att_min_tone_down``, every
        corner
+
+Review of the sensing and low-end work
+--------------------------------------
+
+The landed sensing work was run again on a clean clone, with the whole
+circuit at fixed steps of 2 to 50 ps, both integration methods and step
+control, and its benches and notes were read. Cases 54 to 56 rest on those
+runs. Cases 57 to 60 are minor findings of the same review, and cases 61 to
+65 are faults that one further reader found in the first plan for the
+converged readings, by reading only. Each is listed under the project's own
+number.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 18
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 54
+     - The tone readings at the operating level are not converged. At tt
+       and -15 dBm a fixed 20 ps step reads 13.717 dB at Vc = 0.91 V and
+       3.263 dB at 0.1 V, against 13.89 and 3.03 dB converged, and the
+       tone rows at 0.1 V (3.296 dB at ss_cold against 3.3 dB) had less
+       room than their own error.
+     - serious
+     - The cause is the solver's tolerance at the RF gates, not the step.
+       Each gate hangs on about 100 kohm of res_high_po, and at the
+       default reltol the Newton error left on its RF displacement current
+       has one sign over the cycle, so the feed integrates it into a false
+       DC drop (7.3 mV on bridge B at tt). The tone transients now run at
+       reltol 1e-5 under truncation-error control with a 2 ns maximum
+       step, and the figure code resamples the solver's uneven points onto
+       an even grid before its least-squares fit. The uncertainty of each
+       reading (change at a tenth of every tolerance) is at most 0.0085 dB
+       and shrinks at a hundredth.
+     - transient convergence note (``make converge``); README uncertainty
+       column (``make records``)
+   * - 55
+     - CI time depends on the machine (33 to 57 minutes on 8 cores) and
+       three quarters of it is the tone transients at a fixed step with the
+       tone on throughout.
+     - serious
+     - The tone is on only before and over each reading, with a lead of
+       0.4 us, and the quiet stretches run at long steps. ``main`` takes a
+       fifth of its former CPU time. The four transients together take
+       CPUFRACTION of their former CPU time at tt, because the tighter
+       tolerance costs more per microsecond of tone and ``enable`` reads
+       over nearly its whole length (case 61).
+     - CPU time record in the tone gating note; CI wall time in the CI time
+       note
+   * - 56
+     - Merging each device's fingers moved ``step_up`` at Vc = 0.1 V by
+       0.2 dB and S11 by 0.4 dB, while the run time halved.
+     - minor
+     - MERGED
+     - merged fingers note (``make layout-merged``)
+   * - 57
+     - The level dependence at Vc = 0.1 V (0.25 dB) had to be measured
+       again at converged settings before the shunt was changed.
+     - minor
+     - At converged settings it is 0.01 to 0.04 dB (3.028 dB at -15 dBm
+       against 2.995 dB at -35 dBm at tt), so the shunt keeps its
+       overdrive. The tone rows at 0.1 V read 3.02 to 3.10 dB at the five
+       corners against the 3.3 dB row.
+     - own rows ``att_min_tone_up`` and ``att_min_tone_down``
+   * - 58
+     - ``make deps`` installs with pip into the first python3 on PATH, and
+       a Debian system Python refuses that (PEP 668), so the README's two
+       commands fail on such a machine.
+     - minor
+     - A virtual environment under ``build/``, made by ``make deps`` and
+       used by every Python call of the Makefile and, through PATH, by the
+       figure scripts that signoff starts.
+     - ``.ci/run`` (installs python3-venv); a fresh clone with the system
+       Python first on PATH
+   * - 59
+     - ``characterise`` started the core and crossing configurations beside
+       the whole circuit, each with workers on every core, so the load
+       stood at 16 on 8 cores.
+     - minor
+     - The side configurations get an eighth of the cores (at least one)
+       and the whole circuit the rest.
+     - CI time note
+   * - 60
+     - The mismatch row at Vc = 0.55 V reads 0.475 dB at ss_cold on the
+       fixed draw against 0.5 dB, and 6 or 7 of 30 samples exceed 3.5 dB
+       small-signal at 0.1 V, both from OTA_lin's offset over a small
+       replica drop.
+     - serious for yield
+     - Planned after the 30 dB cascade, and not changed here: a linearity
+       loop whose crossover at the high end is scheduled down, so that an
+       input pair near 1000 um2 a side fits.
+     - ``mismatch`` (locked row and stretch row ``mismatch_vc010``)
+   * - 61
+     - With a 0.4 us lead the tone stays on for most of ``step_up``,
+       ``step_down`` and ``enable``, and tight step control adds Newton
+       iterations, so the four transients could not reach a third less
+       CPU time from gating alone.
+     - serious
+     - Each bench's cost was estimated before it was changed and measured
+       after (tone gating note). The leads were kept at 0.4 us. The four
+       transients reach CPUFRACTION of the landed CPU time, not the two
+       thirds aimed at. ``enable`` alone takes more than before, because
+       the landed bench ran at 50 ps with the default tolerance.
+     - CPU time record in the tone gating note
+   * - 62
+     - The change of a reading at half the step hides its error: from 20 to
+       10 ps it moves 0.03 dB while it sits 0.17 to 0.22 dB off.
+     - serious
+     - A figure's uncertainty is its change against a run at a tenth of
+       every solver tolerance, and a run at a hundredth shows the change
+       shrinking (0.0031 then 0.0002 dB at 0.91 V, 0.0074 then 0.0002 dB
+       at 0.1 V and -35 dBm, tt).
+     - transient convergence note; ``make records``
+   * - 63
+     - The convergence deck read steady values only, while the step rows
+       read 60 to 100 ns after the tone starts, bind at ss_cold and 1.0 V,
+       and settling, enable and IIP3 are not steady readings.
+     - minor
+     - The convergence deck reads at 0.1, 0.91 and 1.0 V, at -15 and
+       -35 dBm, at tt, ss_cold and ss_hot, steady and 60 to 100 ns after
+       the tone starts. The control steps, ``enable`` and ``main`` were
+       rerun at a tenth of the tolerance at tt and their binding corner,
+       and the three two-tone benches at tt and ss_hot.
+     - transient convergence note; tone gating note
+   * - 64
+     - The gating was to be checked once and then trusted, while the next
+       work changes the slow nodes that set the lead.
+     - minor
+     - Every gated reading is read again 0.1 us earlier in the same gate,
+       and the figure code fails if the two differ by more than 0.01 dB or
+       if the tone is not fully on in both windows. The benches print the
+       largest difference as ``still_db``.
+     - ``main``, ``step_up``, ``step_down`` and ``enable`` at every corner
+       in CI
+   * - 65
+     - The merged netlist moved S11, an AC figure, so the merge changes
+       junctions or wiring and not only the step.
+     - minor
+     - MERGED65
+     - merged fingers note
