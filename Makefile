@@ -12,7 +12,7 @@ SHORT_CONFIGS := signoff/sesvat_core.toml signoff/sesvat_cross.toml
 BENCH ?= main
 CORNER ?= tt
 
-.PHONY: all deps netlists sim characterise test unit lock clean layout layout-png layout-rc model-sweep datasheet datasheet-plots
+.PHONY: all deps netlists sim characterise test unit lock clean layout layout-png layout-rc model-sweep datasheet datasheet-plots converge
 
 all: netlists
 
@@ -103,6 +103,25 @@ datasheet: deps netlists layout
 datasheet-plots:
 	python3 -m pip install --quiet -r requirements-doc.txt
 	python3 doc/plot_datasheet.py $(DATASHEET_RUN) build/datasheet/tt
+
+# CONVERGENCE OF THE TONE READINGS
+# Not in CI (about three CPU-hours): the whole circuit from its operating point
+# at three corners, three control levels and two tone levels, at the chosen
+# tolerance and a tenth of it (a hundredth at two cases), then a control step in a
+# quiet stretch at three maximum steps, then the two-tone benches at a tenth
+# of their tolerance and at half their step. The model includes come from
+# signoff's own run folders. The record is doc/notes/transient-convergence.md.
+CONVERGE := build/converge
+
+converge: deps netlists layout
+	signoff sim $(CONFIG) power --corner tt,ss_cold,ss_hot -j 3 --out $(CONVERGE)/models
+	signoff sim $(CONFIG) iip3_min iip3_mid iip3_max --corner tt,ss_hot -j 3 --out $(CONVERGE)/iip3
+	python3 -m measure.converge cause $(CONVERGE)/models/spec/power $(CONVERGE)/runs
+	python3 -m measure.converge tone $(CONVERGE)/models/spec/power $(CONVERGE)/runs
+	python3 -m measure.converge quiet $(CONVERGE)/models/spec/power $(CONVERGE)/runs
+	python3 -m measure.converge iip3 $(CONVERGE)/iip3/spec $(CONVERGE)/runs
+	python3 -m measure.converge table $(CONVERGE)/iip3/spec $(CONVERGE)/runs > $(CONVERGE)/table.md
+	@cat $(CONVERGE)/table.md
 
 # LOCKED LIMITS
 lock:

@@ -8,8 +8,9 @@ vsrc src tone 0 sin(0 0.11247 995meg)
 vsrc2 tone 0 0 sin(0 0.11247 1005meg)
 
 * The third-order products sit about 50 dB under the tones, so the solver
-* tolerances are tightened to keep its noise well below them.
-.options reltol=1e-6 abstol=1e-15 vntol=1e-9
+* tolerances are tightened to keep its noise well below them. At reltol 1e-6
+* the figure still moved by up to 0.1 dB against a tenth of the tolerance.
+.options reltol=1e-7 abstol=1e-16 vntol=1e-10
 
 .control
 save v(rf_out)

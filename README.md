@@ -224,6 +224,7 @@ packages in `requirements.txt`. On a fresh machine:
 | `make characterise` | installs the Python packages, netlists the schematics, draws and extracts the core, and runs `signoff run` on each configuration: `signoff/sesvat.toml` (every locked row at every corner) and, beside it at a lower priority, `signoff/sesvat_core.toml` (the drawn core: DRC, LVS, extraction, the core testbench and the resistance testbench) and `signoff/sesvat_cross.toml` (the crossed corners); the whole circuit's report is printed when it ends |
 | `make test` | the unit tests of the measurement code, then the same; this is what CI runs |
 | `make model-sweep` | the model over Vc from 0 to 1.2 V and 10 MHz to 3 GHz at every corner, recorded in `doc/model_sweep.md` (not in CI) |
+| `make converge` | the tone readings of the whole circuit at three tolerances, three corners, three control levels and two tone levels, a quiet stretch at three maximum steps, and the two-tone benches at a tenth of their tolerance and half their step, recorded in `doc/notes/transient-convergence.md` (not in CI) |
 | `make datasheet` | the datasheet's own testbenches at tt and its curves from a whole run (not in CI); `make datasheet-plots` redraws only the curves |
 
 The last line of each `signoff run` is its verdict. Only `SIGNOFF PASS` is
