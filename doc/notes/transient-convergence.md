@@ -4,7 +4,7 @@ The whole-circuit transients read the attenuation at 1 GHz from a -15 dBm
 tone (0.11247 V peak behind 50 ohm), as the amplitude of the tone at rf_out
 over that at src, fitted by least squares over 20 ns. Every such bench ran at
 a fixed 20 ps step with ngspice's default tolerances, and its readings were
-not converged: at tt they sit 0.17 to 0.24 dB from the converged value, in
+not converged: they sit 0.18 to 0.26 dB from the converged value, in
 the pessimistic direction at both ends of the control range. We traced this
 to the nonlinear solver's tolerance at the bridge gates, chose settings by
 convergence, and checked the two-tone benches the same way.
@@ -22,15 +22,16 @@ shared with other runs, so CPU times are the useful figure.
 
 ## Cause
 
-At a fixed 20 ps step the reading depends on reltol, not on the step
-(tt, Vc = 0.91 V, -15 dBm, steady):
+At a fixed step the reading depends mostly on reltol (tt, Vc = 0.91 V,
+-15 dBm, steady):
 
-| reltol | attenuation (dB) | gate A - tap_a (mV) | gate B - g_br (mV) | shunt gate - g_sh (mV) | CPU (s) |
-|---|---|---|---|---|---|
-| 1e-3 (default, every CI bench) | 13.717 | 2.084 | 7.304 | 0.271 | 84 |
-| 1e-4 | 13.867 | 0.300 | 1.001 | 0.038 | 100 |
-| 1e-5 | 13.889 | 0.012 | 0.042 | 0.002 | 107 |
-| 1e-6 | 13.890 | 0.003 | 0.005 | 0.001 | 122 |
+| step | reltol | attenuation (dB) | gate A - tap_a (mV) | gate B - g_br (mV) | shunt gate - g_sh (mV) | CPU (s) |
+|---|---|---|---|---|---|---|
+| 20 ps | 1e-3 (default, every CI bench) | 13.717 | 2.084 | 7.304 | 0.271 | 84 |
+| 5 ps | 1e-3 | 13.811 | 0.945 | 3.480 | 0.125 | 357 |
+| 20 ps | 1e-4 | 13.867 | 0.300 | 1.001 | 0.038 | 100 |
+| 20 ps | 1e-5 | 13.889 | 0.012 | 0.042 | 0.002 | 107 |
+| 20 ps | 1e-6 | 13.890 | 0.003 | 0.005 | 0.001 | 122 |
 
 The gate columns are the mean drop across each gate's feed resistor over the
 last 20 ns. Each RF gate is fed from its tap through a res_high_po of about
@@ -44,8 +45,9 @@ Integrated by the feed resistor, that error becomes a DC shift of the gate:
 7.3 mV across bridge B's feed is about 70 nA. Bridge B's gate sat 14 mV
 above its converged level (7.3 mV across its own feed, the rest in g_br and
 tap_b, which the loops moved in answer), and that is the 0.17 dB. A shorter
-step gives the iteration a better starting point and so a smaller error,
-which is why the fixed steps seemed to converge slowly and not monotonically.
+step gives the iteration a better starting point and so a smaller error (a
+5 ps step halves the drop), which is why the fixed steps seemed to converge
+slowly and not monotonically.
 At -35 dBm the RF currents are ten times smaller: at the default tolerance
 and 20 ps the drop across bridge B's feed is 0.13 mV, and the reading
 (13.991 dB) is 0.003 dB from the converged one.
@@ -117,11 +119,17 @@ the first case studied and for the largest change: 0.0031 then 0.0002 dB at
 which start from the operating point, the early readings agree with the
 steady ones within 0.002 dB everywhere.
 
-Today's benches (fixed 20 ps, default tolerances) read 3.263, 13.717 and
-14.315 dB at tt and -15 dBm for Vc = 0.1, 0.91 and 1.0 V. That is 0.235 dB
-high at the low end and 0.17 to 0.19 dB low at the high end. At Vc = 0.1 V
-the converged level dependence at tt is 0.03 dB (3.028 dB at -15 dBm against
-2.995 dB at -35 dBm).
+Today's benches (fixed 20 ps, default tolerances) read, at -15 dBm:
+
+| corner | Vc = 0.1 V (dB) | 0.91 V (dB) | 1.0 V (dB) |
+|---|---|---|---|
+| tt | 3.263 (+0.235) | 13.717 (-0.176) | 14.315 (-0.190) |
+| ss_cold | 3.278 (+0.259) | 13.665 (-0.184) | 14.239 (-0.215) |
+| ss_hot | 3.285 (+0.208) | 13.662 (-0.226) | 14.249 (-0.252) |
+
+The figures in parentheses are the distance from the chosen settings'
+reading. At Vc = 0.1 V the converged level dependence at tt is 0.03 dB
+(3.028 dB at -15 dBm against 2.995 dB at -35 dBm).
 
 ## Maximum step in quiet stretches
 
@@ -148,7 +156,7 @@ CPU time of one 0.61 us run from the operating point, one thread:
 
 | setting | -15 dBm (s) | -35 dBm (s) |
 |---|---|---|
-| fixed 20 ps, default tolerances (today's benches) | 84 to 97 (tt) | not run |
+| fixed 20 ps, default tolerances (today's benches) | 66 to 105 | 108 (tt, 0.91 V) |
 | fixed 20 ps, reltol 1e-5 | 107 (tt, 0.91 V) | not run |
 | choice: reltol 1e-5, truncation-error control | 61 to 100 | 26 to 48 |
 | a tenth of the tolerance | 248 to 353 | 122 to 179 |
@@ -196,8 +204,8 @@ products have settled, is unchanged.
 - Ff corners, and the hundredth of the tolerance beyond the two cases named
   above.
 - The quiet-stretch check at other corners and for a control step down.
-- Today's fixed 20 ps step at default tolerances at the ss corners, and at
-  -35 dBm.
+- Today's fixed 20 ps step at default tolerances at -35 dBm, beyond tt at
+  0.91 V.
 - The whole-circuit testbenches themselves at the chosen settings. This note
   leaves them unchanged, and they take the settings when their tone is gated
   to the readings.
