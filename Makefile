@@ -47,26 +47,48 @@ layout-rc: layout/sesvat_core.tcl
 	LAYOUT_RC=1 $(MAGIC) layout/sesvat_core.tcl
 
 # ONE BENCH AT ONE CORNER
-sim: netlists
-	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+sim: deps netlists
+	$(WITH_VENV) signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# PYTHON
+# The packages go into a virtual environment of the first python3 on PATH,
+# because a Debian system Python refuses pip installs (PEP 668). signoff runs
+# each bench's post command through PATH, so the environment's bin goes first.
+VENV := build/venv
+PYTHON := $(CURDIR)/$(VENV)/bin/python3
+WITH_VENV := PATH="$(CURDIR)/$(VENV)/bin:$$PATH"
+
+deps: $(VENV)/requirements.stamp
+
+$(VENV)/requirements.stamp: requirements.txt
+	@test -x $(PYTHON) || python3 -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet -r requirements.txt
+	@touch $@
+
+$(VENV)/requirements-doc.stamp: $(VENV)/requirements.stamp requirements-doc.txt
+	$(PYTHON) -m pip install --quiet -r requirements-doc.txt
+	@touch $@
 
 # MAIN JOB AND TESTS
-deps:
-	python3 -m pip install --quiet -r requirements.txt
 
 # Every configuration runs even when an earlier one fails, so that one run
 # shows every open item. The whole circuit sets the wall time, so it starts
 # first and its report is printed when it ends. The core and the crossings
-# run beside it at a lower priority and take the cores that its last long
-# runs leave idle.
+# run beside it, one after the other, on a share of the cores (an eighth,
+# at least one) and the whole circuit has the rest.
+CORES := $(shell nproc)
+SIDE_JOBS := $(shell c=$(CORES); echo $$(( c / 8 > 1 ? c / 8 : 1 )))
+WHOLE_JOBS := $(shell c=$(CORES); s=$(SIDE_JOBS); echo $$(( c > s ? c - s : 1 )))
+
 characterise: deps netlists layout
-	@mkdir -p build; status=0; \
-	signoff run $(CONFIG) > build/characterise.log 2>&1 & whole=$$!; \
-	for config in $(SHORT_CONFIGS); do nice -n 10 signoff run $$config || status=1; done; \
+	@mkdir -p build; status=0; export $(WITH_VENV); \
+	echo "whole circuit on $(WHOLE_JOBS) cores, core and crossings on $(SIDE_JOBS)"; \
+	signoff run -j $(WHOLE_JOBS) $(CONFIG) > build/characterise.log 2>&1 & whole=$$!; \
+	for config in $(SHORT_CONFIGS); do signoff run -j $(SIDE_JOBS) $$config || status=1; done; \
 	wait $$whole || status=1; cat build/characterise.log; exit $$status
 
 unit: deps
-	python3 -m pytest -q tests
+	$(PYTHON) -m pytest -q tests
 
 test: unit
 	@cat signoff/pending
@@ -79,14 +101,14 @@ test: unit
 MODEL_CORNERS := tt ss_cold ss_hot ff_cold ff_hot
 MODEL_RUNS := build/signoff/$(basename $(notdir $(CONFIG))).sim.model/spec/model
 
-model-sweep: netlists layout
+model-sweep: deps netlists layout
 	@rm -rf build/model_sweep && mkdir -p build/model_sweep
-	@status=0; for corner in $(MODEL_CORNERS); do \
+	@status=0; export $(WITH_VENV); for corner in $(MODEL_CORNERS); do \
 	  signoff sim $(CONFIG) model --corner $$corner || status=1; \
 	  mkdir -p build/model_sweep/$$corner; \
 	  cp -r $(MODEL_RUNS)/$$corner/. build/model_sweep/$$corner/ || status=1; \
 	done; \
-	python3 -m measure.model sweep build/model_sweep doc/model_sweep.md $(MODEL_CORNERS) || status=1; \
+	$(PYTHON) -m measure.model sweep build/model_sweep doc/model_sweep.md $(MODEL_CORNERS) || status=1; \
 	exit $$status
 
 # DATASHEET
@@ -97,12 +119,11 @@ DATASHEET_BENCHES := ds_mute ds_range ds_ibias ds_supply ds_psrr ds_ripple ds_ri
 DATASHEET_RUN ?= build/signoff/sesvat
 
 datasheet: deps netlists layout
-	signoff sim doc/datasheet.toml $(DATASHEET_BENCHES) --corner tt -j 2 --out build/datasheet/tt
+	$(WITH_VENV) signoff sim doc/datasheet.toml $(DATASHEET_BENCHES) --corner tt -j 2 --out build/datasheet/tt
 	$(MAKE) datasheet-plots
 
-datasheet-plots:
-	python3 -m pip install --quiet -r requirements-doc.txt
-	python3 doc/plot_datasheet.py $(DATASHEET_RUN) build/datasheet/tt
+datasheet-plots: $(VENV)/requirements-doc.stamp
+	$(PYTHON) doc/plot_datasheet.py $(DATASHEET_RUN) build/datasheet/tt
 
 # LOCKED LIMITS
 lock:
