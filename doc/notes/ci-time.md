@@ -59,11 +59,29 @@ end does not change what comes before, so the figures of the shorter runs
 could be read in advance from the a9e4d70 waveforms. The runs below confirm
 them to 0.0001 dB.
 
-`make characterise` now starts the whole circuit first and runs the drawn core
-and the crossed corners beside it under `nice -n 10`, so that they take the
-cores that the last `enable` runs leave idle rather than adding about 2.5
-minutes in front. The whole circuit's report is printed when it ends, and
-`.ci/run` prints its own wall time at the end.
+`make characterise` starts the whole circuit first and runs the drawn core
+and the crossed corners beside it, rather than adding about 2.5 minutes in
+front. The whole circuit's report is printed when it ends, and `.ci/run`
+prints its own wall time at the end.
+
+## Cores of the side runs
+
+Each `signoff run` starts as many workers as there are cores unless told
+otherwise, so the core and crossing runs beside the whole circuit kept 16
+runs on 8 cores. `make characterise` now gives the side runs one core in
+eight (`signoff run -j`, at least one) and the whole circuit the rest, so
+the two shares add up to `nproc`. On 8 cores that is 1 and 7, and on 2 cores
+1 and 1.
+
+The side runs are small. From the tables above, the drawn core and the
+crossed corners take about 20 core-minutes, plus about 5 for the core's
+resistance testbench, against about 230 for the whole circuit. On one core
+they end after about 25 minutes, before the whole circuit ends on the other
+7 (at least 230 / 7 = 33 minutes), and the longest whole-circuit run
+(`main`, 12.5 minutes) is not slowed by them. A second core for the side
+runs would leave it idle for the last half of the run. The effect on the
+wall time has not been measured yet; the next clean-clone CI run will give
+it.
 
 The order of the `[[bench]]` entries and the `minutes` keys do not change the
 schedule, because signoff orders the runs by the rows and `minutes` is only a
