@@ -216,12 +216,13 @@ supply ripple near 1 MHz (design review case 30).
 ## Running
 
 The project needs ngspice, xschem, Magic, netgen, KLayout, Icarus Verilog,
-the SKY130 kit under `PDK_ROOT` and the sign-off tool `signoff`, with Python 3 and the
-packages in `requirements.txt`. On a fresh machine:
+the SKY130 kit under `PDK_ROOT` and the sign-off tool `signoff`, with Python 3
+and its `venv` module. `make deps` puts the packages in `requirements.txt`
+into `build/venv`, which every target puts first on PATH. On a fresh machine:
 
 | command | what it does |
 |---|---|
-| `make characterise` | installs the Python packages, netlists the schematics, draws and extracts the core, and runs `signoff run` on each configuration: `signoff/sesvat.toml` (every locked row at every corner) and, beside it at a lower priority, `signoff/sesvat_core.toml` (the drawn core: DRC, LVS, extraction, the core testbench and the resistance testbench) and `signoff/sesvat_cross.toml` (the crossed corners); the whole circuit's report is printed when it ends |
+| `make characterise` | installs the Python packages into a virtual environment (`build/venv`), netlists the schematics, draws and extracts the core, and runs `signoff run` on each configuration: `signoff/sesvat.toml` (every locked row at every corner) and, beside it on one core in eight, `signoff/sesvat_core.toml` (the drawn core: DRC, LVS, extraction, the core testbench and the resistance testbench) and `signoff/sesvat_cross.toml` (the crossed corners); the whole circuit's report is printed when it ends |
 | `make test` | the unit tests of the measurement code, then the same; this is what CI runs |
 | `make model-sweep` | the model over Vc from 0 to 1.2 V and 10 MHz to 3 GHz at every corner, recorded in `doc/model_sweep.md` (not in CI) |
 | `make datasheet` | the datasheet's own testbenches at tt and its curves from a whole run (not in CI); `make datasheet-plots` redraws only the curves |
