@@ -218,7 +218,7 @@ supply ripple near 1 MHz (design review case 30).
 The project needs ngspice, xschem, Magic, netgen, KLayout, Icarus Verilog,
 the SKY130 kit under `PDK_ROOT` and the sign-off tool `signoff`, with Python 3
 and its `venv` module. `make deps` puts the packages in `requirements.txt`
-into `build/venv`, which every target puts first on PATH. On a fresh machine:
+into `build/venv`, which the targets that run Python or signoff put first on PATH. On a fresh machine:
 
 | command | what it does |
 |---|---|
