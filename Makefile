@@ -12,7 +12,7 @@ SHORT_CONFIGS := signoff/sesvat_core.toml signoff/sesvat_cross.toml
 BENCH ?= main
 CORNER ?= tt
 
-.PHONY: all deps netlists sim characterise test unit lock clean layout layout-png layout-rc model-sweep datasheet datasheet-plots
+.PHONY: all deps netlists sim characterise test unit lock clean layout layout-png layout-rc layout-merged model-sweep datasheet datasheet-plots
 
 all: netlists
 
@@ -39,6 +39,14 @@ build/layout/sesvat_core.gds: layout/sesvat_core.tcl
 
 layout-png: build/layout/sesvat_core.gds
 	$(PYTHON_EXE) doc/plot_layout.py build/layout/sesvat_core.gds doc/sesvat_core_layout.png
+
+# The extraction with each device's fingers merged, for studies of run time
+# (doc/notes/layout-merged-fingers.md). Sign-off simulates the extraction as
+# drawn.
+layout-merged: build/layout/sesvat_core_merged.spice
+
+build/layout/sesvat_core_merged.spice: build/layout/sesvat_core.gds layout/merge_fingers.py | deps
+	$(PYTHON) layout/merge_fingers.py build/layout/sesvat_core.spice $@
 
 # Resistance and capacitance extraction, recorded once by hand (not in CI):
 # each arm, each replica resistor and the shunt path, against a unit drawn
