@@ -41,8 +41,8 @@ layout-png: build/layout/sesvat_core.gds
 	$(PYTHON_EXE) doc/plot_layout.py build/layout/sesvat_core.gds doc/sesvat_core_layout.png
 
 # The extraction with each device's fingers merged, for studies of run time
-# (doc/notes/layout-merged-fingers.md). Sign-off simulates the extraction as
-# drawn.
+# (the note "Layout: merged fingers in the extracted core"). Sign-off
+# simulates the extraction as drawn.
 layout-merged: build/layout/sesvat_core_merged.spice
 
 build/layout/sesvat_core_merged.spice: build/layout/sesvat_core.gds layout/merge_fingers.py | deps

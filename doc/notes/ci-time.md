@@ -179,4 +179,7 @@ schematic writes them. It halved the run time of `sparam` and `step_up`
 (102 s against 187 s for both at tt), but `step_up` read 3.22 dB before its
 step against 3.43 dB with one instance a finger, while `sparam` moved by
 under 0.005 dB and S11 by 0.4 dB. The signed-off netlist must be the
-extraction as drawn, so the merge was not kept.
+extraction as drawn, so the merge was not kept. The cause (the fingers' orientation at Vds = 0 and
+the kit's threshold shift, which scales with the instance width) and a
+merge that agrees within 0.002 dB are in the note "Layout: merged fingers
+in the extracted core".
