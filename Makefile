@@ -12,7 +12,7 @@ SHORT_CONFIGS := signoff/sesvat_core.toml signoff/sesvat_cross.toml
 BENCH ?= main
 CORNER ?= tt
 
-.PHONY: all deps netlists sim characterise test unit lock clean layout layout-png layout-rc model-sweep datasheet datasheet-plots records converge
+.PHONY: all deps netlists sim characterise test unit lock clean layout layout-png layout-rc layout-merged model-sweep datasheet datasheet-plots records converge
 
 comma := ,
 space := $(subst ,, )
@@ -43,6 +43,14 @@ build/layout/sesvat_core.gds: layout/sesvat_core.tcl
 layout-png: build/layout/sesvat_core.gds
 	$(PYTHON_EXE) doc/plot_layout.py build/layout/sesvat_core.gds doc/sesvat_core_layout.png
 
+# The extraction with each device's fingers merged, for studies of run time
+# (the note "Layout: merged fingers in the extracted core"). Sign-off
+# simulates the extraction as drawn.
+layout-merged: build/layout/sesvat_core_merged.spice
+
+build/layout/sesvat_core_merged.spice: build/layout/sesvat_core.gds layout/merge_fingers.py | deps
+	$(PYTHON) layout/merge_fingers.py build/layout/sesvat_core.spice $@
+
 # Resistance and capacitance extraction, recorded once by hand (not in CI):
 # each arm, each replica resistor and the shunt path, against a unit drawn
 # alone.
@@ -50,26 +58,48 @@ layout-rc: layout/sesvat_core.tcl
 	LAYOUT_RC=1 $(MAGIC) layout/sesvat_core.tcl
 
 # ONE BENCH AT ONE CORNER
-sim: netlists
-	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+sim: deps netlists
+	$(WITH_VENV) signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# PYTHON
+# The packages go into a virtual environment of the first python3 on PATH,
+# because a Debian system Python refuses pip installs (PEP 668). signoff runs
+# each bench's post command through PATH, so the environment's bin goes first.
+VENV := build/venv
+PYTHON := $(CURDIR)/$(VENV)/bin/python3
+WITH_VENV := PATH="$(CURDIR)/$(VENV)/bin:$$PATH"
+
+deps: $(VENV)/requirements.stamp
+
+$(VENV)/requirements.stamp: requirements.txt
+	@test -x $(PYTHON) || python3 -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet -r requirements.txt
+	@touch $@
+
+$(VENV)/requirements-doc.stamp: $(VENV)/requirements.stamp requirements-doc.txt
+	$(PYTHON) -m pip install --quiet -r requirements-doc.txt
+	@touch $@
 
 # MAIN JOB AND TESTS
-deps:
-	python3 -m pip install --quiet -r requirements.txt
 
 # Every configuration runs even when an earlier one fails, so that one run
 # shows every open item. The whole circuit sets the wall time, so it starts
 # first and its report is printed when it ends. The core and the crossings
-# run beside it at a lower priority and take the cores that its last long
-# runs leave idle.
+# run beside it, one after the other, on a share of the cores (an eighth,
+# at least one) and the whole circuit has the rest.
+CORES := $(shell nproc)
+SIDE_JOBS := $(shell c=$(CORES); echo $$(( c / 8 > 1 ? c / 8 : 1 )))
+WHOLE_JOBS := $(shell c=$(CORES); s=$(SIDE_JOBS); echo $$(( c > s ? c - s : 1 )))
+
 characterise: deps netlists layout
-	@mkdir -p build; status=0; \
-	signoff run $(CONFIG) > build/characterise.log 2>&1 & whole=$$!; \
-	for config in $(SHORT_CONFIGS); do nice -n 10 signoff run $$config || status=1; done; \
+	@mkdir -p build; status=0; export $(WITH_VENV); \
+	echo "whole circuit on $(WHOLE_JOBS) cores, core and crossings on $(SIDE_JOBS)"; \
+	signoff run -j $(WHOLE_JOBS) $(CONFIG) > build/characterise.log 2>&1 & whole=$$!; \
+	for config in $(SHORT_CONFIGS); do signoff run -j $(SIDE_JOBS) $$config || status=1; done; \
 	wait $$whole || status=1; cat build/characterise.log; exit $$status
 
 unit: deps
-	python3 -m pytest -q tests
+	$(PYTHON) -m pytest -q tests
 
 test: unit
 	@cat signoff/pending
@@ -82,14 +112,14 @@ test: unit
 MODEL_CORNERS := tt ss_cold ss_hot ff_cold ff_hot
 MODEL_RUNS := build/signoff/$(basename $(notdir $(CONFIG))).sim.model/spec/model
 
-model-sweep: netlists layout
+model-sweep: deps netlists layout
 	@rm -rf build/model_sweep && mkdir -p build/model_sweep
-	@status=0; for corner in $(MODEL_CORNERS); do \
+	@status=0; export $(WITH_VENV); for corner in $(MODEL_CORNERS); do \
 	  signoff sim $(CONFIG) model --corner $$corner || status=1; \
 	  mkdir -p build/model_sweep/$$corner; \
 	  cp -r $(MODEL_RUNS)/$$corner/. build/model_sweep/$$corner/ || status=1; \
 	done; \
-	python3 -m measure.model sweep build/model_sweep doc/model_sweep.md $(MODEL_CORNERS) || status=1; \
+	$(PYTHON) -m measure.model sweep build/model_sweep doc/model_sweep.md $(MODEL_CORNERS) || status=1; \
 	exit $$status
 
 # RECORDS OF THE TONE TRANSIENTS
@@ -102,8 +132,8 @@ TENTH_RUNS := enable/tt enable/ss_hot step_down/tt step_down/ss_cold step_up/tt 
 RECORD_JOBS ?= $(shell nproc)
 RECORD_BASE ?= ef02f34
 
-records: netlists layout
-	@status=0; \
+records: deps netlists layout
+	@status=0; export $(WITH_VENV); \
 	signoff sim $(CONFIG) main step_up step_down enable --corner $(subst $(space),$(comma),$(RECORD_CORNERS)) \
 	  -j $(RECORD_JOBS) --out build/records > build/records.log 2>&1 || status=1; \
 	{ for run in $(TENTH_RUNS); do echo "tenth $$run"; done; \
@@ -114,8 +144,8 @@ records: netlists layout
 	    case $$run in step_*) figure=settle ;; *) figure=$${run%%/*} ;; esac; \
 	    echo "$$kind build/records/spec/$$run $$figure"; \
 	  done | xargs -P $(RECORD_JOBS) -L 1 benches/variant.sh || status=1; \
-	python3 -m measure.compare build/records throughout > build/records.throughout.md || status=1; \
-	python3 -m measure.compare build/records tenth > build/records.tenth.md || status=1; \
+	$(PYTHON) -m measure.compare build/records throughout > build/records.throughout.md || status=1; \
+	$(PYTHON) -m measure.compare build/records tenth > build/records.tenth.md || status=1; \
 	benches/cpu_time.sh $(RECORD_BASE) tt $(RECORD_JOBS) || status=1; \
 	exit $$status
 
@@ -127,12 +157,11 @@ DATASHEET_BENCHES := ds_mute ds_range ds_ibias ds_supply ds_psrr ds_ripple ds_ri
 DATASHEET_RUN ?= build/signoff/sesvat
 
 datasheet: deps netlists layout
-	signoff sim doc/datasheet.toml $(DATASHEET_BENCHES) --corner tt -j 2 --out build/datasheet/tt
+	$(WITH_VENV) signoff sim doc/datasheet.toml $(DATASHEET_BENCHES) --corner tt -j 2 --out build/datasheet/tt
 	$(MAKE) datasheet-plots
 
-datasheet-plots:
-	python3 -m pip install --quiet -r requirements-doc.txt
-	python3 doc/plot_datasheet.py $(DATASHEET_RUN) build/datasheet/tt
+datasheet-plots: $(VENV)/requirements-doc.stamp
+	$(PYTHON) doc/plot_datasheet.py $(DATASHEET_RUN) build/datasheet/tt
 
 # CONVERGENCE OF THE TONE READINGS
 # Not in CI (about three CPU-hours): the whole circuit from its operating point
@@ -144,13 +173,13 @@ datasheet-plots:
 CONVERGE := build/converge
 
 converge: deps netlists layout
-	signoff sim $(CONFIG) power --corner tt,ss_cold,ss_hot -j 3 --out $(CONVERGE)/models
-	signoff sim $(CONFIG) iip3_min iip3_mid iip3_max --corner tt,ss_hot -j 3 --out $(CONVERGE)/iip3
-	python3 -m measure.converge cause $(CONVERGE)/models/spec/power $(CONVERGE)/runs
-	python3 -m measure.converge tone $(CONVERGE)/models/spec/power $(CONVERGE)/runs
-	python3 -m measure.converge quiet $(CONVERGE)/models/spec/power $(CONVERGE)/runs
-	python3 -m measure.converge iip3 $(CONVERGE)/iip3/spec $(CONVERGE)/runs
-	python3 -m measure.converge table $(CONVERGE)/iip3/spec $(CONVERGE)/runs > $(CONVERGE)/table.md
+	$(WITH_VENV) signoff sim $(CONFIG) power --corner tt,ss_cold,ss_hot -j 3 --out $(CONVERGE)/models
+	$(WITH_VENV) signoff sim $(CONFIG) iip3_min iip3_mid iip3_max --corner tt,ss_hot -j 3 --out $(CONVERGE)/iip3
+	$(PYTHON) -m measure.converge cause $(CONVERGE)/models/spec/power $(CONVERGE)/runs
+	$(PYTHON) -m measure.converge tone $(CONVERGE)/models/spec/power $(CONVERGE)/runs
+	$(PYTHON) -m measure.converge quiet $(CONVERGE)/models/spec/power $(CONVERGE)/runs
+	$(PYTHON) -m measure.converge iip3 $(CONVERGE)/iip3/spec $(CONVERGE)/runs
+	$(PYTHON) -m measure.converge table $(CONVERGE)/iip3/spec $(CONVERGE)/runs > $(CONVERGE)/table.md
 	@cat $(CONVERGE)/table.md
 
 # LOCKED LIMITS
