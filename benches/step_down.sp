@@ -4,8 +4,8 @@
 * TONE
 * On from 80 ns to 1 us after the step, with a lead of 0.4 us before the
 * reading that ends at the step, and again 0.42 us before the final 0.5 us
-* span. The settled value at 0.1 V creeps up by about 0.01 dB over 1.5 us at
-* ss_hot, so this run is longer than step_up's.
+* span. The settled value at 0.1 V still moves by 0.01 dB over the last
+* 0.5 us at ss_hot, so this run is longer than step_up's.
 vgate tone_on 0 pwl(0 0 78n 0 80n 1 1.502u 1 1.504u 0 2.558u 0 2.56u 1 3.5u 1)
 
 .control

@@ -205,13 +205,13 @@ poly). The records, with the resistance testbench and the step testbenches
 run once at the crossings outside CI, are in `doc/crossed_corners.md`.
 
 The law error of `main` is larger than that of `sparam`, all of it at
-Vc = 0.91 V, because attenuation there falls by about 0.27 dB at the
+Vc = 0.91 V, because attenuation there falls by about 0.13 dB at the
 -15 dBm level of `main` (design review case 26). At Vc = 0.1 V the same
-tone raises attenuation by 0.25 to 0.3 dB, all of it in the shunt, whose
-overdrive is smallest there (case 36), so the own rows at the operating
-level have under 0.01 dB to spare at ss_cold. The datasheet gives the
-figures that users ask for beyond the rows, among them a sensitivity to
-supply ripple near 1 MHz (design review case 30).
+tone raises attenuation by only 0.01 to 0.04 dB. The 0.25 to 0.3 dB that
+the fixed 20 ps step showed there was the solver's error at the RF gates
+(transient convergence note, design review case 54). The datasheet gives
+the figures that users ask for beyond the rows, among them a sensitivity
+to supply ripple near 1 MHz (design review case 30).
 
 ## Running
 
@@ -226,6 +226,8 @@ into `build/venv`, which the targets that run Python or signoff put first on PAT
 | `make test` | the unit tests of the measurement code, then the same; this is what CI runs |
 | `make model-sweep` | the model over Vc from 0 to 1.2 V and 10 MHz to 3 GHz at every corner, recorded in `doc/model_sweep.md` (not in CI) |
 | `make converge` | the tone readings of the whole circuit at three tolerances, three corners, three control levels and two tone levels, a quiet stretch at three maximum steps, and the two-tone benches at a tenth of their tolerance and half their step, recorded in `doc/notes/transient-convergence.md` (not in CI) |
+| `make records` | the four tone transients at the five corners against reruns with the tone on throughout and, at tt and each one's binding corner, at a tenth of the solver tolerance, then their CPU time against an earlier commit, recorded in `doc/notes/tone-gating.md` (not in CI) |
+| `make layout-merged` | the extracted core with each device's fingers merged, for run-time studies (`doc/notes/layout-merged-fingers.md`, not in CI) |
 | `make datasheet` | the datasheet's own testbenches at tt and its curves from a whole run (not in CI); `make datasheet-plots` redraws only the curves |
 
 The last line of each `signoff run` is its verdict. Only `SIGNOFF PASS` is
@@ -234,10 +236,13 @@ figure and reason, in `signoff/pending`. While designing, `make sim
 BENCH=main CORNER=tt` runs one testbench at one corner, `make layout`
 redraws the core, `make layout-png` redraws its picture and `make
 layout-rc` repeats the resistance extraction recorded in the layout note.
-CI takes about 33 minutes on 8 cores, over the specification's aim of 30.
-Most of it is the transient testbenches with the 1 GHz tone (`main`, the
-two control steps and `enable`), whose attenuation depends on the time step
-(the CI time note).
+CITIME
+
+The transient testbenches with the 1 GHz tone (`main`, the two control
+steps and `enable`) run at reltol 1e-5 under truncation-error control, and
+switch the tone on only 0.4 us ahead of and over their readings. Each
+gated reading is read again 0.1 us earlier and fails if the two differ by
+more than 0.01 dB (the tone gating note).
 
 The testbenches are plain ngspice decks in `benches/`. Each drives the top
 level with 50 ohm ports, vc through 1 kohm, and ibias from an ideal 1.2 V

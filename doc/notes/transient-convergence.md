@@ -67,15 +67,19 @@ The other candidates were ruled out in the same runs:
 - The read-out. Linear interpolation onto 20 ps and onto 5 ps (ngspice's
   `linearize`, reproduced in `measure.converge`) read within 0.0002 dB at
   every setting tried. A least-squares fit on the raw, uneven time points
-  instead reads 0.007 to 0.013 dB off under truncation-error control, so
-  `linearize` stays.
+  instead reads 0.007 to 0.013 dB off under truncation-error control,
+  because the solver crowds its points where the waveform bends and the fit
+  then weighs those stretches more. So the testbenches' figure code
+  (`measure.tone`) resamples each reading window onto an even grid of at
+  most 20 ps before the fit, as `linearize` would, and the decks write the
+  solver's own points.
 
 ## Chosen settings
 
 ```
 .options reltol=1e-5
 tran 20p <stop> 0 2n
-linearize at 20 ps (the default step of this tran), then the least-squares read
+read-out resampled onto an even grid of at most 20 ps, then the least-squares fit
 ```
 
 The step is left to truncation-error control with the default trtol (7) and
