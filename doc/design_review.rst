@@ -8,9 +8,10 @@ a fifth time, each time by reading and hand arithmetic only. Each finding
 below is a failing case worked through the plan, with its severity, the
 change it led to, and the testbench or run of the configurations under
 ``signoff/`` that shows whether it is fixed. Two tables hold cases found
-in runs on the extracted core rather than by review. The last two hold the
+in runs on the extracted core rather than by review. Two more hold the
 review of the landed design, with resistance extraction and transient runs,
-and the cases that its fixes met. Measured
+and the cases that its fixes met. The last holds the review of the sensing
+and low-end work, with the converged transient readings. Measured
 figures are in the README's results table and in ``signoff/pending`` where
 a row is still missed.
 
@@ -755,7 +756,14 @@ number.
      - Merging each device's fingers moved ``step_up`` at Vc = 0.1 V by
        0.2 dB and S11 by 0.4 dB, while the run time halved.
      - minor
-     - MERGED
+     - At converged settings the old merge moves ``step_up`` at 0.1 V by
+       only 0.003 dB at tt, so the 0.2 dB was mostly the 20 ps step's error.
+       What remained is case 65. The corrected merge agrees within
+       0.002 dB on ``sparam``, ``main`` and ``step_up`` at the five corners
+       and runs the transients in under half the time. Sign-off still
+       simulates one instance a finger, because the configuration takes
+       one netlist of the core for every testbench and ``mismatch`` must
+       keep its own draw for each finger.
      - merged fingers note (``make layout-merged``)
    * - 57
      - The level dependence at Vc = 0.1 V (0.25 dB) had to be measured
@@ -840,5 +848,12 @@ number.
      - The merged netlist moved S11, an AC figure, so the merge changes
        junctions or wiring and not only the step.
      - minor
-     - MERGED65
+     - Two causes. The RF fingers sit at Vds = 0, where the kit model's
+       40/60 charge split follows each instance's terminal order, so one
+       instance a device forces one orientation (S11 moves by up to
+       0.27 dB). And ``nf`` with the summed width changes the kit's
+       width-dependent threshold shift at ss and ff (20.8 against 25.5 mV),
+       so the replicas stop copying the RF devices (up to 0.13 dB). The
+       corrected merge keeps each orientation as its own instance with
+       ``m`` and the finger width.
      - merged fingers note

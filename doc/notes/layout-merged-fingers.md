@@ -80,9 +80,13 @@ replaced. All figures come from the whole circuit with the extracted core.
 `sparam` runs as in sign-off. `main` and `step_up` run with
 `.options reltol=1e-4 trtol=0.2` and a maximum step of 1 ns
 (`tran 20p 6u 0 1n uic` and `tran 20p 1.8u 0 1n`), interpolated onto 20 ps.
-That setting was found within 0.005 dB of reltol 1e-5 and trtol 0.05 in the
-convergence study, and we take 0.01 dB as the numerical uncertainty of the
-transient readings, 0.005 dB for `sparam`'s attenuation and 0.05 dB for S11.
+These runs were made before the settings of the transient convergence note
+were chosen (reltol 1e-5 at the default trtol). The setting used here reads
+13.883 dB at tt and Vc = 0.91 V in `main`, 0.006 to 0.010 dB from the
+converged 13.889 to 13.893 dB, and both netlists are read at the same
+setting. We take 0.01 dB as the numerical uncertainty of the transient
+readings, 0.005 dB for `sparam`'s attenuation and 0.05 dB for S11. The
+comparison was not repeated at the chosen setting.
 
 The corrected merge against one instance a finger, at the five corners. Each
 cell gives the figure with one instance a finger and, in parentheses, the

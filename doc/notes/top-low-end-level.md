@@ -71,3 +71,15 @@ The negative input error also lowers attenuation at 0.91 V slightly, where
 0.44 dB at tt, 0.49 to 0.52 dB at ss_cold and 0.45 to 0.49 dB at ss_hot
 (same runs). The law row of `sparam` reads 0.15 to 0.22 dB at the five
 corners.
+
+## At converged settings
+
+Most of the level dependence above was the solver's error at the RF gates,
+not the shunt (transient convergence note). At reltol 1e-5 the whole
+circuit reads 3.028 dB at -15 dBm against 2.995 dB at -35 dBm at tt,
+3.019 against 3.007 dB at ss_cold and 3.077 against 3.038 dB at ss_hot
+(convergence runs on commit ef02f34, extracted core). The shunt's real
+part still falls with the swing, but the attenuation at Vc = 0.1 V moves
+by only 0.01 to 0.04 dB, so the shunt keeps its overdrive. The tone rows
+at 0.1 V read 3.02 to 3.10 dB in the gated control steps at the five
+corners (tone gating note).
