@@ -23,7 +23,11 @@ def _att_at(block, start, stop):
 
 
 def _source_amplitude(block, start, stop):
-    return tone.amplitude(vector(block, "time"), vector(block, "v(src)"), RF_FREQUENCY, start, stop)
+    # The source is a pure tone wherever it is fully on, so its own points
+    # give its amplitude exactly. Resampling would lower it by up to 1 % where
+    # the solver's steps are long, and by a different share in each window.
+    return tone.amplitude(vector(block, "time"), vector(block, "v(src)"), RF_FREQUENCY, start, stop,
+                          resample=False)
 
 
 def still_att(block, stop, what):

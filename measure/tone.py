@@ -5,7 +5,7 @@ import numpy as np
 from .wrdata import MeasureError
 
 
-def phasors(time, signal, frequencies, start, stop):
+def phasors(time, signal, frequencies, start, stop, resample=True):
     """Complex amplitudes of the given tones over [start, stop), by least squares.
 
     A constant term is fitted too, so an offset does not leak into the tones.
@@ -28,7 +28,7 @@ def phasors(time, signal, frequencies, start, stop):
     # A solver with step control crowds its points where the waveform bends,
     # and a least-squares fit over such points weighs those stretches more, so
     # harmonics leak into the tones. Resample onto an even grid first.
-    if np.ptp(steps) > 1e-3 * np.median(steps):
+    if resample and np.ptp(steps) > 1e-3 * np.median(steps):
         count = int(np.ceil((stop - start) / min(np.median(steps), 0.02 / fastest)))
         t = start + (stop - start) * np.arange(count) / count
         y = np.interp(t, time, signal)
@@ -40,6 +40,6 @@ def phasors(time, signal, frequencies, start, stop):
     return np.array([complex(solution[1 + 2 * k], -solution[2 + 2 * k]) for k in range(len(frequencies))])
 
 
-def amplitude(time, signal, frequency, start, stop):
+def amplitude(time, signal, frequency, start, stop, resample=True):
     """Peak amplitude of one tone over [start, stop]."""
-    return float(abs(phasors(time, signal, [frequency], start, stop)[0]))
+    return float(abs(phasors(time, signal, [frequency], start, stop, resample)[0]))

@@ -175,6 +175,25 @@ def test_main_tone_on_too_late_fails(tmp_path):
         runs.main(path)
 
 
+def _still_block(gate, coarse_from=0.9e-6):
+    """A steady 10 dB through-path, the solver's steps 20 ps early and 60 or 130 ps from coarse_from on."""
+    coarse = coarse_from + np.cumsum(np.tile([60e-12, 130e-12], int((1.0e-6 - coarse_from) / 190e-12)))
+    time = np.concatenate([np.arange(0, coarse_from, 20e-12), coarse[coarse < 1.0e-6 - 1e-12], [1.0e-6]])
+    source = rf.dbm_to_emf(-15.0) * np.sin(2 * np.pi * 1e9 * time) * np.interp(time, *gate)
+    return {"time": time, "v(src)": source, "v(rf_out)": 10 ** (-10 / 20) / 2 * source}
+
+
+def test_still_reading_with_uneven_steps():
+    att, moving = runs.still_att(_still_block(([0, 0.5e-6, 0.502e-6], [0, 0, 1])), 1.0e-6, "test")
+    assert att == pytest.approx(10.0, abs=2e-3)
+    assert moving < 1e-3
+
+
+def test_still_reading_on_a_gate_edge_fails():
+    with pytest.raises(MeasureError, match="not fully on"):
+        runs.still_att(_still_block(([0, 0.89e-6, 0.91e-6], [0, 0, 1])), 1.0e-6, "test")
+
+
 def test_main_without_control_node_fails(tmp_path):
     time = np.arange(0, 1e-7, STEP)
     path = write(tmp_path / "main.txt", [{"time": time, "v(src)": np.sin(time), "v(rf_out)": np.sin(time)}])

@@ -183,3 +183,18 @@ extraction as drawn, so the merge was not kept. The cause (the fingers' orientat
 the kit's threshold shift, which scales with the instance width) and a
 merge that agrees within 0.002 dB are in the note "Layout: merged fingers
 in the extracted core".
+
+## Converged readings and the gated tone
+
+The tone transients now run at reltol 1e-5 under truncation-error control
+and switch the tone on only 0.4 us ahead of and over their readings
+(transient convergence note, tone gating note), and the two-tone benches
+run at reltol 1e-7. At tt a run of the four tone transients takes
+CPUALL CPU-seconds against CPUBASE for the landed ones (CPURATIO, one run of
+`benches/cpu_time.sh` on 8 cores). `main` falls to about a fifth, while
+`enable` now takes the longest run of the configuration, about 16 minutes
+at ss_hot when the machine is loaded. Its five runs are submitted last, so
+they set the end of the whole-circuit configuration. The two-tone benches
+add about 20 CPU-minutes.
+
+CIRUN

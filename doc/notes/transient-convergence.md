@@ -210,6 +210,6 @@ products have settled, is unchanged.
 - The quiet-stretch check at other corners and for a control step down.
 - Today's fixed 20 ps step at default tolerances at -35 dBm, beyond tt at
   0.91 V.
-- The whole-circuit testbenches themselves at the chosen settings. This note
-  leaves them unchanged, and they take the settings when their tone is gated
-  to the readings.
+- The whole-circuit testbenches at the chosen settings. They run there with
+  the tone gated to their readings, and their own check at a tenth of the
+  tolerance is in the tone gating note.
