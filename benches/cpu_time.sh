@@ -27,13 +27,18 @@ for tree in base this; do
     done
   done
 done | xargs -P "$jobs" -L 1 sh -c '
-  cd "$1" && /usr/bin/time -f "$0 $2 $3 %U %S %e" -a -o '"$PWD/$out"'/times.txt \
+  cd "$1" && /usr/bin/time -f "cpu $0 $2 $3 %U %S %e" -a -o '"$PWD/$out"'/times.txt \
     signoff sim signoff/sesvat.toml "$2" --corner "$3" --out build/cpu_time_runs/$2.$3 \
-    >'"$PWD/$out"'/$0.$2.$3.log 2>&1 || echo "$0 $2 $3 failed" >>'"$PWD/$out"'/failed.txt'
+    >'"$PWD/$out"'/$0.$2.$3.log 2>&1
+  # a missed row exits non-zero too (enable_excess), so a run counts when its figures were printed
+  grep -q " = " build/cpu_time_runs/$2.$3/spec/$2/$3/post.log 2>/dev/null \
+    || echo "$0 $2 $3 gave no figures" >>'"$PWD/$out"'/failed.txt'
 
 # TABLE
 if [ -s "$out/failed.txt" ]; then cat "$out/failed.txt"; exit 1; fi
 awk -v cores="$(nproc)" -v base="$base" '
+  $1 != "cpu" { next }
+  { $1 = ""; $0 = $0 }
   { cpu[$1, $2, $3] = $4 + $5; total[$1] += $4 + $5; seen[$2 " " $3] = 1 }
   END {
     printf "| testbench | corner | %s, CPU s | this tree, CPU s |\n|---|---|---|---|\n", base

@@ -708,8 +708,8 @@ circuit at fixed steps of 2 to 50 ps, both integration methods and step
 control, and its benches and notes were read. Cases 54 to 56 rest on those
 runs. Cases 57 to 60 are minor findings of the same review, and cases 61 to
 65 are faults that one further reader found in the first plan for the
-converged readings, by reading only. Each is listed under the project's own
-number.
+converged readings, by reading only. Case 66 comes from this round's own
+record runs. Each is listed under the project's own number.
 
 .. list-table::
    :header-rows: 1
@@ -747,7 +747,7 @@ number.
      - The tone is on only before and over each reading, with a lead of
        0.4 us, and the quiet stretches run at long steps. ``main`` takes a
        fifth of its former CPU time. The four transients together take
-       CPUFRACTION of their former CPU time at tt, because the tighter
+       0.76 of their former CPU time at tt, because the tighter
        tolerance costs more per microsecond of tone and ``enable`` reads
        over nearly its whole length (case 61).
      - CPU time record in the tone gating note; CI wall time in the CI time
@@ -810,7 +810,7 @@ number.
      - serious
      - Each bench's cost was estimated before it was changed and measured
        after (tone gating note). The leads were kept at 0.4 us. The four
-       transients reach CPUFRACTION of the landed CPU time, not the two
+       transients reach 0.76 of the landed CPU time, not the two
        thirds aimed at. ``enable`` alone takes more than before, because
        the landed bench ran at 50 ps with the default tolerance.
      - CPU time record in the tone gating note
@@ -857,3 +857,15 @@ number.
        corrected merge keeps each orientation as its own instance with
        ``m`` and the finger width.
      - merged fingers note
+   * - 66
+     - At a tenth of the solver tolerance the excess at en rising at tt
+       reads 2.08 dB against 7.36 dB at the chosen setting, while every
+       other transient figure moves by under 0.004 dB. The loops start up
+       along different paths between 0.9 and 1.7 us after en rises.
+     - minor while the enable row is missed, serious once it is met
+     - None in this round. The row's figure is the power-up excess, which
+       is converged. The RF hold replaces the start-up sequence, and its
+       enable runs must then be read at a tenth and a hundredth of the
+       tolerance before the row is judged.
+     - ``enable`` at a tenth of the tolerance in ``make records``; tone
+       gating note

@@ -119,47 +119,59 @@ records the result in `doc/model_sweep.md`.
 ## Results
 
 All figures below come from one run of `.ci/run` on a clean clone of
-commit c86271c, with an empty home and a read-only copy of the locked
+commit 116b763, with an empty home and a read-only copy of the locked
 limits beside it, which ran `signoff run` on each configuration and took
-32 minutes 55 seconds on 8 cores. The core is simulated from its
-capacitance-only extraction, with the contacts and body capacitance of its
-resistor units in the netlist, and the other four cells are schematic with
-estimated wire loads. The tt column is the typical corner, and the worst
-column gives the worst of the five locked corners (tt, ss_cold, ss_hot,
-ff_cold, ff_hot) and where it occurs. Mismatch is 30 fixed-seed samples at
-every corner.
+40 minutes 41 seconds on 8 cores, two of which were busy with record runs
+for its first 25 minutes. The core is simulated from its capacitance-only
+extraction, with the contacts and body capacitance of its resistor units in
+the netlist, and the other four cells are schematic with estimated wire
+loads. The tt column is the typical corner, and the worst column gives the
+worst of the five locked corners (tt, ss_cold, ss_hot, ff_cold, ff_hot) and
+where it occurs. Mismatch is 30 fixed-seed samples at every corner.
 
-| row | limit | tt | worst (corner) |
-|---|---|---|---|
-| main: law error from power-up, Vc = 0.19, 0.55, 0.91 V | at most 1 dB | 0.43 dB | 0.50 dB (ss_cold) |
-| attenuation at Vc = 0.1 V | at most 3.5 dB | 2.98 dB | 3.05 dB (ff_hot) |
-| attenuation at Vc = 1.0 V | at least 14 dB | 14.62 dB | 14.55 dB (ss_cold) |
-| law error, Vc = 0.19 to 0.91 V | at most 1 dB | 0.21 dB | 0.21 dB (tt) |
-| S11, 50 MHz to 2 GHz | at most -10 dB | -19.8 dB | -18.2 dB (ss_hot) |
-| S11, 50 MHz to 3 GHz (stretch) | at most -10 dB | -16.4 dB | -15.5 dB (ss_hot) |
-| IIP3 at Vc = 0.1 V | at least +5 dBm | +13.6 dBm | +13.0 dBm (ff_hot) |
-| IIP3 at Vc = 0.55 V | at least +5 dBm | +12.8 dBm | +10.8 dBm (ss_hot) |
-| IIP3 at Vc = 1.0 V | at least 0 dBm | +7.9 dBm | +6.7 dBm (ss_hot) |
-| linearity loop phase margin | at least 55 deg | 65.5 deg | 61.5 deg (ff_hot) |
-| matching loop phase margin | at least 55 deg | 72.7 deg | 64.4 deg (ff_cold) |
-| V-to-I loop phase margin (own row) | at least 55 deg | 81.9 deg | 75.4 deg (ff_cold) |
-| settling 1 us after a 0.1 to 1.0 V step | at most 0.2 dB | 0.009 dB | 0.044 dB (ss_hot) |
-| settling 1 us after a 1.0 to 0.1 V step | at most 0.2 dB | 0.106 dB | 0.133 dB (ss_cold) |
-| attenuation sigma at Vc = 0.55 V, 30 samples a corner | at most 0.5 dB | 0.42 dB | 0.48 dB (ss_cold) |
-| supply power, worst of Vc = 0.1, 0.55, 1.0 V | at most 1.0 mW (tt) | 0.953 mW |  |
-| model against the transistors, attenuation at 1 GHz over Vc = 0.1 to 1.0 V | at most 0.5 dB | 0.089 dB | 0.120 dB (ss_cold) |
-| replica drop over overdrive at Vc = 1.0 V (own row) | at most 1/3 | 0.22 | 0.27 (ss_cold) |
-| attenuation at Vc = 0.1 V, -15 dBm tone, settled, both step testbenches (own rows) | at most 3.3 dB | 3.26 dB | 3.30 dB (ss_cold, 3.296) |
-| attenuation at Vc = 1.0 V, -15 dBm tone, settled, both step testbenches (own rows) | at least 14.1 dB | 14.31 dB | 14.22 dB (ss_hot) |
-| output over its final value after en rising or power-up (own row) | at most 0.5 dB | 12.2 dB | 12.4 dB (ss_cold), **missed** |
-| enable time to within 0.2 dB of final (own row) | at most 5 us | 1.92 us | 2.23 us (ss_hot) |
+The uncertainty column gives the numerical uncertainty of each transient
+figure: its change when the testbench is rerun at a tenth of every solver
+tolerance, the larger of tt and the corner that binds it (`make records` on
+commit bc4368f, whose testbenches are those of 116b763). For the two-tone
+figures it is the larger change against a hundredth of their former
+tolerance and against half their step, at tt and ss_hot (transient
+convergence note, decks of ef02f34 at the settings the benches now use).
+AC and DC figures have no time step.
+
+| row | limit | tt | worst (corner) | uncertainty |
+|---|---|---|---|---|
+| main: law error from power-up, Vc = 0.19, 0.55, 0.91 V | at most 1 dB | 0.25 dB | 0.29 dB (ss_cold) | 0.003 dB |
+| attenuation at Vc = 0.1 V | at most 3.5 dB | 2.98 dB | 3.05 dB (ff_hot) | AC |
+| attenuation at Vc = 1.0 V | at least 14 dB | 14.62 dB | 14.55 dB (ss_cold) | AC |
+| law error, Vc = 0.19 to 0.91 V | at most 1 dB | 0.21 dB | 0.21 dB (tt) | AC |
+| S11, 50 MHz to 2 GHz | at most -10 dB | -19.8 dB | -18.2 dB (ss_hot) | AC |
+| S11, 50 MHz to 3 GHz (stretch) | at most -10 dB | -16.4 dB | -15.5 dB (ss_hot) | AC |
+| IIP3 at Vc = 0.1 V | at least +5 dBm | +13.7 dBm | +13.1 dBm (ff_hot) | 0.05 dB |
+| IIP3 at Vc = 0.55 V | at least +5 dBm | +12.7 dBm | +10.8 dBm (ss_hot) | 0.04 dB |
+| IIP3 at Vc = 1.0 V | at least 0 dBm | +7.9 dBm | +6.6 dBm (ss_hot) | 0.01 dB |
+| linearity loop phase margin | at least 55 deg | 65.5 deg | 61.5 deg (ff_hot) | AC |
+| matching loop phase margin | at least 55 deg | 72.7 deg | 64.4 deg (ff_cold) | AC |
+| V-to-I loop phase margin (own row) | at least 55 deg | 81.9 deg | 75.4 deg (ff_cold) | AC |
+| settling 1 us after a 0.1 to 1.0 V step | at most 0.2 dB | 0.009 dB | 0.055 dB (ss_hot) | 0.0003 dB |
+| settling 1 us after a 1.0 to 0.1 V step | at most 0.2 dB | 0.097 dB | 0.121 dB (ss_cold) | 0.0001 dB |
+| attenuation sigma at Vc = 0.55 V, 30 samples a corner | at most 0.5 dB | 0.42 dB | 0.48 dB (ss_cold) | AC |
+| supply power, worst of Vc = 0.1, 0.55, 1.0 V | at most 1.0 mW (tt) | 0.953 mW | | under 0.001 mW |
+| model against the transistors, attenuation at 1 GHz over Vc = 0.1 to 1.0 V | at most 0.5 dB | 0.089 dB | 0.120 dB (ss_cold) | AC and DC |
+| replica drop over overdrive at Vc = 1.0 V (own row) | at most 1/3 | 0.22 | 0.27 (ss_cold) | DC |
+| attenuation at Vc = 0.1 V, -15 dBm tone, settled, both step testbenches (own rows) | at most 3.3 dB | 3.03 dB | 3.10 dB (ff_hot) | 0.001 dB |
+| attenuation at Vc = 1.0 V, -15 dBm tone, settled, both step testbenches (own rows) | at least 14.1 dB | 14.51 dB | 14.45 dB (ss_cold) | 0.003 dB |
+| output over its final value after en rising or power-up (own row) | at most 0.5 dB | 12.3 dB | 12.5 dB (ss_cold) | 0.002 dB (power-up); en rising not converged |
+| enable time to within 0.2 dB of final (own row) | at most 5 us | 1.92 us | 2.23 us (ss_hot) | none at 10 ns |
 
 `signoff run signoff/sesvat.toml` ends SIGNOFF OPEN, open only on the
 enable excess row, which is listed in `signoff/pending`. Three trials to
 remove the excess are recorded in the enable note (`doc/notes/`), and none
 met the row at both slow corners without breaking `main`. Until it is
-fixed, the output passes up to 12.4 dB hot at power-up and up to 7.3 dB
-hot at en rising, for about 0.1 us, before it settles. All three planted
+fixed, the output passes up to 12.5 dB hot at power-up and 6.5 to 7.4 dB
+hot at en rising, for about 0.1 us, before it settles. The en-rising
+figure is not converged: at a tenth of the solver tolerance it reads
+2.1 dB at tt, because the loops then start up along another path (tone
+gating note, design review case 66). All three planted
 faults were caught in this run: the I_rep mirror and the Vc divider tap by
 the law row, and the gated matching slice by LVS.
 
@@ -187,7 +199,7 @@ Figures that no row bounds, from the same run:
 |---|---|---|
 | attenuation sigma at Vc = 0.1 V (stretch row, 0.3 dB aim) | 0.40 dB | 0.41 dB (ff_cold), missed |
 | samples over 3.5 dB at Vc = 0.1 V, small-signal | 6 of 30 | 7 of 30 (ff_cold, ff_hot) |
-| IIP3 at Vc = 1.0 V against the +10 dBm stretch row | +7.9 dBm | +6.7 dBm (ss_hot), missed |
+| IIP3 at Vc = 1.0 V against the +10 dBm stretch row | +7.9 dBm | +6.6 dBm (ss_hot), missed |
 | core area | 41,759 um² | |
 
 The sigma figures rest on one fixed draw of 30 samples. Two further draws
@@ -236,7 +248,9 @@ figure and reason, in `signoff/pending`. While designing, `make sim
 BENCH=main CORNER=tt` runs one testbench at one corner, `make layout`
 redraws the core, `make layout-png` redraws its picture and `make
 layout-rc` repeats the resistance extraction recorded in the layout note.
-CITIME
+CI took 40 minutes 41 seconds on 8 cores in the clean-clone run above,
+most of it in the whole circuit's configuration, which ends with the five
+`enable` runs (the CI time note).
 
 The transient testbenches with the 1 GHz tone (`main`, the two control
 steps and `enable`) run at reltol 1e-5 under truncation-error control, and

@@ -190,11 +190,17 @@ The tone transients now run at reltol 1e-5 under truncation-error control
 and switch the tone on only 0.4 us ahead of and over their readings
 (transient convergence note, tone gating note), and the two-tone benches
 run at reltol 1e-7. At tt a run of the four tone transients takes
-CPUALL CPU-seconds against CPUBASE for the landed ones (CPURATIO, one run of
+1601 CPU-seconds against 2112 for the landed ones (0.76, one run of
 `benches/cpu_time.sh` on 8 cores). `main` falls to about a fifth, while
-`enable` now takes the longest run of the configuration, about 16 minutes
-at ss_hot when the machine is loaded. Its five runs are submitted last, so
+`enable` now takes the longest runs of the configuration, about 15 CPU-minutes
+at every corner. Its five runs are submitted last, so
 they set the end of the whole-circuit configuration. The two-tone benches
 add about 20 CPU-minutes.
 
-CIRUN
+The clean-clone run of `.ci/run` on commit 116b763 took 40 minutes
+41 seconds on 8 cores, against 32 minutes 55 seconds for c86271c on another
+machine. Two record runs at a tenth of the tolerance shared the machine for
+its first 25 minutes. The whole circuit ran on 7 cores and the core and the
+crossings on one. The core and the crossings ended after about 33
+minutes, several minutes before the whole circuit, so the eighth core did
+not lengthen the run.

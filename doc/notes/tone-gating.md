@@ -48,16 +48,37 @@ read again 0.1 us earlier in the same gate. The figure code fails when the
 two differ by more than 0.01 dB, or when the tone's amplitude at the source
 differs by more than 0.1 % between the two windows (a window on a gate edge
 or in a gap). Each bench prints the larger difference as `still_db`. In the
-runs at the five corners below it reads at most STILL.
+runs at the five corners below it reads at most 0.0035 dB (`main` at
+ff_hot).
 
 ## Against the tone on throughout
 
 Each testbench was rerun with its gate held at 1, at the same settings, at
-the five corners (`make records` on commit RECORDCOMMIT, extracted core).
+the five corners (`make records` on commit bc4368f, extracted core).
 The table gives the largest change of each figure over the five corners
 (the rerun less the gated run).
 
-THROUGHOUT
+| testbench | figure | largest change, dB or us (corner) |
+|---|---|---|
+| `enable` | enable_time_us | +0.0000 (ff_cold) |
+| `enable` | excess_db | -0.0003 (tt) |
+| `main` | att_vc019_db | -0.0003 (ss_hot) |
+| `main` | att_vc055_db | +0.0025 (ss_cold) |
+| `main` | att_vc091_db | +0.0008 (ss_hot) |
+| `main` | att_err_db | -0.0008 (ss_hot) |
+| `step_down` | att_before_db | -0.0008 (ss_cold) |
+| `step_down` | att_after_db | +0.0001 (ff_cold) |
+| `step_down` | att_final_db | +0.0020 (ff_cold) |
+| `step_down` | drift_db | +0.0003 (ss_cold) |
+| `step_down` | settle_db | +0.0020 (ff_cold) |
+| `step_up` | att_before_db | -0.0002 (ss_cold) |
+| `step_up` | att_after_db | +0.0004 (ff_cold) |
+| `step_up` | att_final_db | -0.0003 (tt) |
+| `step_up` | drift_db | -0.0006 (ss_hot) |
+| `step_up` | settle_db | +0.0005 (ff_cold) |
+
+Every figure agrees within 0.0025 dB, against 0.01 dB allowed, and the
+enable times agree to the 10 ns of the read-out's window step.
 
 ## CPU time
 
@@ -68,28 +89,56 @@ reltol 1e-4 and trtol 0.2, about 130 s a microsecond of tone and 1 s per
 step. The tolerance finally chosen (reltol 1e-5 at the default trtol) costs
 about the same.
 
-| testbench | landed, CPU s at tt | microseconds of tone, landed and gated | estimate, CPU s | measured, CPU s |
+| testbench | microseconds of tone, landed and gated | estimate, CPU s | landed, CPU s | gated, CPU s |
 |---|---|---|---|---|
-| `main` | 841 | 6.0, 1.26 | 165 | CPUMAIN |
-| `step_up` | 210 | 1.8, 2.12 | 275 | CPUUP |
-| `step_down` | 409 | 3.1, 2.34 | 305 | CPUDOWN |
-| `enable` | 596 | 9.0 at 50 ps, 8.15 | 1060 | CPUENABLE |
-| all four | 2056 | | 1805 | CPUALL |
+| `main` | 6.0, 1.26 | 165 | 838 | 172 |
+| `step_up` | 1.8, 2.12 | 275 | 266 | 256 |
+| `step_down` | 3.1, 2.34 | 305 | 463 | 303 |
+| `enable` | 9.0 at 50 ps, 8.15 | 1060 | 546 | 871 |
+| all four | | 1805 | 2112 | 1601 |
 
-The landed column comes from `signoff sim` of commit ef02f34 at tt, one
-bench at a time beside other work. The measured column and the ratio below
-come from one run of `benches/cpu_time.sh` (`make records`), which runs both
-trees' four benches at tt at the same time on the same machine.
+The last two columns come from one run of `benches/cpu_time.sh` (in
+`make records`) at tt on an 8-core machine, which ran the four testbenches
+of commit ef02f34 and of commit 2185dfe at the same time, each timed around
+its `signoff sim` (user and system time of ngspice and the figure code).
+The machine was shared with a clean-clone CI run and other record runs, so
+the times are higher than on an idle machine, by the same share for both.
 
-CPUTABLE
-
-The four transients take CPURATIO of their landed CPU time, against the two
-thirds aimed at. `main` falls to a fifth, but `step_up` and `enable` cost
-more than before. Their readings cover most of their length, so the tone
-stays on, and a microsecond of tone at the converged tolerance costs about
+The four transients take 0.76 of their landed CPU time, against the two
+thirds aimed at. `main` falls to a fifth and `step_down` by a third, but
+`step_up` costs about what it did and `enable` more than half as much again.
+Their readings cover most of their length, so the tone stays on, and a microsecond of tone at the converged tolerance costs about
 what it cost at the fixed 20 ps step, where `enable` had run at 50 ps. The
 leads were not shortened to make up the difference. A netlist of the core
 with each device's fingers merged reads the same within 0.002 dB and runs
 the transients in under half the time (merged fingers note), but the
 configuration simulates one netlist of the core for every testbench, and
 `mismatch` must keep one instance a finger.
+
+## At a tenth of the tolerance
+
+Each testbench was rerun at a tenth of every solver tolerance (reltol 1e-6,
+vntol 1e-7, abstol 1e-13, chgtol 1e-15) at tt and the corner that binds it
+(`make records`, commit bc4368f). The table gives the largest change of
+each figure.
+
+| testbench | corners | largest change |
+|---|---|---|
+| `main` | tt, ss_cold | 0.0037 dB (att_vc055_db, tt) |
+| `step_up` | tt, ss_hot | 0.0027 dB (att_after_db, tt), settle_db 0.0003 dB |
+| `step_down` | tt, ss_cold | 0.0023 dB (att_before_db, tt), settle_db 0.0001 dB |
+| `enable`, power-up | tt, ss_hot | 0.0014 dB (excess, tt), time unchanged |
+| `enable`, en rising | tt, ss_hot | 5.28 dB (excess, tt: 7.36 dB against 2.08 dB), time unchanged |
+
+Every figure but one holds within 0.004 dB. The excess at en rising at tt
+is not converged. For 0.9 us after en rises the two runs agree, and from
+1.7 us on both settle to the same final value, but in between the loops
+start up along different paths. At the chosen setting the output dips to
+3.4 dB 1.5 us after en. At a tenth of the tolerance it stays near 24 dB
+until 1.3 us after en and then dips to 8.7 dB. At ss_hot the two
+settings agree within 0.0001 dB. The start-up order of the loops after a
+mute is therefore sensitive to the solver, and its excess can only be read
+as an order of magnitude until the RF hold replaces that sequence. The
+row's figure is the worse of the two events, which at every corner is the
+power-up at 10 to 12.5 dB, and that reading is converged. A run at a
+hundredth of the tolerance was not made.
