@@ -160,7 +160,7 @@ AC and DC figures have no time step.
 | replica drop over overdrive at Vc = 1.0 V (own row) | at most 1/3 | 0.22 | 0.27 (ss_cold) | DC |
 | attenuation at Vc = 0.1 V, -15 dBm tone, settled, both step testbenches (own rows) | at most 3.3 dB | 3.03 dB | 3.10 dB (ff_hot) | 0.001 dB |
 | attenuation at Vc = 1.0 V, -15 dBm tone, settled, both step testbenches (own rows) | at least 14.1 dB | 14.51 dB | 14.45 dB (ss_cold) | 0.003 dB |
-| output over its final value after en rising or power-up (own row) | at most 0.5 dB | 12.3 dB | 12.5 dB (ss_cold) | 0.002 dB (power-up); en rising not converged |
+| output over its final value after en rising or power-up (own row) | at most 0.5 dB | 12.3 dB | 12.5 dB (ss_cold), **missed** | 0.002 dB (power-up); en rising not converged |
 | enable time to within 0.2 dB of final (own row) | at most 5 us | 1.92 us | 2.23 us (ss_hot) | none at 10 ns |
 
 `signoff run signoff/sesvat.toml` ends SIGNOFF OPEN, open only on the

@@ -112,38 +112,40 @@ The specification binds these rows at every corner, on the extracted core.
 The tt column is the typical corner, and the worst column gives the worst of
 the five locked corners and where it occurs.
 
-Source: one run of `.ci/run` on a clean clone of commit c86271c, which
+Source: one run of `.ci/run` on a clean clone of commit 116b763, which
 runs `signoff run` on each configuration. The core (RF path and replicas)
 is simulated from its extraction, and the other four cells are schematic
 with estimated wire loads. Mismatch is 30 fixed-seed samples at every
 corner. The model row compares the model with these same transistors. The
 two rows at the operating level read the settled attenuation with the
--15 dBm tone of the two-tone rows, in both control-step testbenches.
+-15 dBm tone of the two-tone rows, in both control-step testbenches. The
+uncertainty column is each transient figure's change at a tenth of the
+solver tolerance (the README's results).
 
-| row | limit | tt | worst (corner) |
-|---|---|---|---|
-| main: law error from power-up, Vc = 0.19, 0.55, 0.91 V | at most 1 dB | 0.43 dB | 0.50 dB (ss_cold) |
-| attenuation at Vc = 0.1 V | at most 3.5 dB | 2.98 dB | 3.05 dB (ff_hot) |
-| attenuation at Vc = 1.0 V | at least 14 dB | 14.62 dB | 14.55 dB (ss_cold) |
-| law error, Vc = 0.19 to 0.91 V | at most 1 dB | 0.21 dB | 0.21 dB (tt) |
-| S11, 50 MHz to 2 GHz | at most -10 dB | -19.8 dB | -18.2 dB (ss_hot) |
-| S11, 50 MHz to 3 GHz (stretch) | at most -10 dB | -16.4 dB | -15.5 dB (ss_hot) |
-| IIP3 at Vc = 0.1 V | at least +5 dBm | +13.6 dBm | +13.0 dBm (ff_hot) |
-| IIP3 at Vc = 0.55 V | at least +5 dBm | +12.8 dBm | +10.8 dBm (ss_hot) |
-| IIP3 at Vc = 1.0 V | at least 0 dBm | +7.9 dBm | +6.7 dBm (ss_hot) |
-| linearity loop phase margin | at least 55 deg | 65.5 deg | 61.5 deg (ff_hot) |
-| matching loop phase margin | at least 55 deg | 72.7 deg | 64.4 deg (ff_cold) |
-| V-to-I loop phase margin (own row) | at least 55 deg | 81.9 deg | 75.4 deg (ff_cold) |
-| settling 1 us after a 0.1 to 1.0 V step | at most 0.2 dB | 0.009 dB | 0.044 dB (ss_hot) |
-| settling 1 us after a 1.0 to 0.1 V step | at most 0.2 dB | 0.106 dB | 0.133 dB (ss_cold) |
-| attenuation sigma at Vc = 0.55 V, 30 samples a corner | at most 0.5 dB | 0.42 dB | 0.48 dB (ss_cold) |
-| supply power, worst of Vc = 0.1, 0.55, 1.0 V | at most 1.0 mW (tt) | 0.953 mW |  |
-| model against the transistors, attenuation at 1 GHz over Vc = 0.1 to 1.0 V | at most 0.5 dB | 0.089 dB | 0.120 dB (ss_cold) |
-| replica drop over overdrive at Vc = 1.0 V (own row) | at most 1/3 | 0.22 | 0.27 (ss_cold) |
-| attenuation at Vc = 0.1 V, -15 dBm tone, settled, both step testbenches (own rows) | at most 3.3 dB | 3.26 dB | 3.30 dB (ss_cold, 3.296) |
-| attenuation at Vc = 1.0 V, -15 dBm tone, settled, both step testbenches (own rows) | at least 14.1 dB | 14.31 dB | 14.22 dB (ss_hot) |
-| output over its final value after en rising or power-up (own row) | at most 0.5 dB | 12.2 dB | 12.4 dB (ss_cold), **missed** |
-| enable time to within 0.2 dB of final (own row) | at most 5 us | 1.92 us | 2.23 us (ss_hot) |
+| row | limit | tt | worst (corner) | uncertainty |
+|---|---|---|---|---|
+| main: law error from power-up, Vc = 0.19, 0.55, 0.91 V | at most 1 dB | 0.25 dB | 0.29 dB (ss_cold) | 0.003 dB |
+| attenuation at Vc = 0.1 V | at most 3.5 dB | 2.98 dB | 3.05 dB (ff_hot) | AC |
+| attenuation at Vc = 1.0 V | at least 14 dB | 14.62 dB | 14.55 dB (ss_cold) | AC |
+| law error, Vc = 0.19 to 0.91 V | at most 1 dB | 0.21 dB | 0.21 dB (tt) | AC |
+| S11, 50 MHz to 2 GHz | at most -10 dB | -19.8 dB | -18.2 dB (ss_hot) | AC |
+| S11, 50 MHz to 3 GHz (stretch) | at most -10 dB | -16.4 dB | -15.5 dB (ss_hot) | AC |
+| IIP3 at Vc = 0.1 V | at least +5 dBm | +13.7 dBm | +13.1 dBm (ff_hot) | 0.05 dB |
+| IIP3 at Vc = 0.55 V | at least +5 dBm | +12.7 dBm | +10.8 dBm (ss_hot) | 0.04 dB |
+| IIP3 at Vc = 1.0 V | at least 0 dBm | +7.9 dBm | +6.6 dBm (ss_hot) | 0.01 dB |
+| linearity loop phase margin | at least 55 deg | 65.5 deg | 61.5 deg (ff_hot) | AC |
+| matching loop phase margin | at least 55 deg | 72.7 deg | 64.4 deg (ff_cold) | AC |
+| V-to-I loop phase margin (own row) | at least 55 deg | 81.9 deg | 75.4 deg (ff_cold) | AC |
+| settling 1 us after a 0.1 to 1.0 V step | at most 0.2 dB | 0.009 dB | 0.055 dB (ss_hot) | 0.0003 dB |
+| settling 1 us after a 1.0 to 0.1 V step | at most 0.2 dB | 0.097 dB | 0.121 dB (ss_cold) | 0.0001 dB |
+| attenuation sigma at Vc = 0.55 V, 30 samples a corner | at most 0.5 dB | 0.42 dB | 0.48 dB (ss_cold) | AC |
+| supply power, worst of Vc = 0.1, 0.55, 1.0 V | at most 1.0 mW (tt) | 0.953 mW | | under 0.001 mW |
+| model against the transistors, attenuation at 1 GHz over Vc = 0.1 to 1.0 V | at most 0.5 dB | 0.089 dB | 0.120 dB (ss_cold) | AC and DC |
+| replica drop over overdrive at Vc = 1.0 V (own row) | at most 1/3 | 0.22 | 0.27 (ss_cold) | DC |
+| attenuation at Vc = 0.1 V, -15 dBm tone, settled, both step testbenches (own rows) | at most 3.3 dB | 3.03 dB | 3.10 dB (ff_hot) | 0.001 dB |
+| attenuation at Vc = 1.0 V, -15 dBm tone, settled, both step testbenches (own rows) | at least 14.1 dB | 14.51 dB | 14.45 dB (ss_cold) | 0.003 dB |
+| output over its final value after en rising or power-up (own row) | at most 0.5 dB | 12.3 dB | 12.5 dB (ss_cold), **missed** | 0.002 dB (power-up); en rising not converged |
+| enable time to within 0.2 dB of final (own row) | at most 5 us | 1.92 us | 2.23 us (ss_hot) | none at 10 ns |
 
 IIP3 is read from two -15 dBm tones 10 MHz apart about 1 GHz. The phase
 margins are the worst over Vc = 0.1, 0.55 and 1.0 V with the loop broken at
@@ -153,11 +155,15 @@ its amplifier output.
 
 The curves are drawn by `doc/plot_datasheet.py` from the files that the
 testbenches write. Unless a caption says otherwise they come from the
-clean-clone run of commit c86271c that gave the specification table (its
-folder build/signoff/sesvat), with the core simulated from its extraction
+clean-clone run of commit c86271c, before the tone transients were
+converged and gated (its folder build/signoff/sesvat), with the core
+simulated from its extraction
 and the OTAs, bias and control cells from their schematics. We call this
 state "extracted core" below. The power curve comes from a `signoff sim`
-run of the same commit.
+run of the same commit. The curves were not redrawn from the run of
+116b763 that gave the specification table. The transient curves (control
+steps, enable) therefore show the former 20 ps readings, with the step at
+0.1 us.
 
 ![attenuation against control](datasheet_law.png)
 
@@ -316,8 +322,11 @@ ff_cold -0.94 dB at Vc = 1.0 V).
 
 At 0 dBm the attenuation rises at the bottom of the range and falls at the
 top, so 0 dBm at Vc = 1.0 V misses the 14 dB row by 0.6 dB at tt. The
--15 dBm tone of the settling benches already reads 3.40 dB at 0.1 V and
-14.33 dB at 1.0 V (tt), against 3.15 and 14.63 dB small-signal. The law is
+-15 dBm tone of the settling benches reads 3.03 dB at 0.1 V and
+14.51 dB at 1.0 V at tt at converged settings (clean-clone run of 116b763),
+against 2.98 and 14.62 dB small-signal. The table above ran at the default
+solver tolerance, which the transient convergence note shows to read about
+0.2 dB off at -15 dBm, and was not rerun. The law is
 therefore a small-signal law, and levels up to about -35 dBm give the
 small-signal figures of the specification table. We did not run levels
 between -15 and 0 dBm.
@@ -396,8 +405,10 @@ attenuation is a quarter as large. The clean-clone run of c86271c
 
 At the five corners the sigma at Vc = 0.1 V is 0.40 to 0.41 dB, and 6 or 7
 of 30 samples exceed 3.5 dB. These are small-signal figures. With the
--15 dBm tone the nominal circuit reads 0.25 to 0.3 dB more at 0.1 V, so
-about a third of parts would exceed 3.5 dB at that level. One draw of 30
+-15 dBm tone the nominal circuit reads only 0.01 to 0.04 dB more at 0.1 V
+(transient convergence note), so the yield at that level is close to the
+small-signal one. An earlier reading of 0.25 to 0.3 dB more was the
+solver's error. One draw of 30
 samples is a coarse estimate. Two further draws at tt and ss_cold
 (`--seed 2` and `--seed 3`, outside CI) gave a sigma of 0.48 to 0.49 dB at
 0.1 V and 0.31 to 0.40 dB at 0.55 V. The 3.5 dB row is judged at the
@@ -420,22 +431,24 @@ The picture is under Curves.
   row small-signal (which is judged at the nominal circuit only). No trim is
   provided.
 - The low end at the operating level. With the -15 dBm tone the nominal
-  circuit reads 3.26 to 3.30 dB at Vc = 0.1 V, against the project's own
-  3.3 dB rows, because the shunt's resistance falls with the swing at its
-  small overdrive there.
+  circuit reads 3.02 to 3.10 dB at Vc = 0.1 V (clean-clone run of
+  116b763), against the project's own 3.3 dB rows.
 - Level dependence. The law holds for small signals. At 0 dBm the
   attenuation is 1.2 dB low at Vc = 1.0 V and 0.5 dB high at 0.1 V (tt), 1.5 and 0.6 dB at ss_cold, and at Vc = 0.91 V the -15 dBm tone of the
-  whole-circuit bench already reads 0.27 dB less than a -35 dBm tone. The
+  whole-circuit bench reads 0.10 dB less than a -35 dBm tone at converged
+  settings (13.893 against 13.994 dB at tt). The 0 dBm figures come from
+  `ds_level` at the default solver tolerance, which the convergence note
+  shows to read 0.2 dB off at -15 dBm, and were not rerun. The
   power table should be calibrated at the level it is used at.
 - Supply ripple. Between about 100 kHz and a few MHz the bridge gate follows
   vdd, so 20 mV peak to peak at 1 MHz moves the attenuation at Vc = 0.1 V by
   0.72 dB (tt) to 1.03 dB (ss_cold) peak to peak.
-- IIP3 at Vc = 1.0 V is +7.9 dBm at tt and +6.7 dBm at ss_hot, which meets
+- IIP3 at Vc = 1.0 V is +7.9 dBm at tt and +6.6 dBm at ss_hot, which meets
   the 0 dBm row but misses the +10 dBm stretch row.
 - The CI job runs longer than the specification's aim of 30 minutes
-  (33 minutes for the clean-clone run of c86271c). The transient benches
-  with the 1 GHz tone dominate, and their attenuation depends on the time
-  step, so they cannot be coarsened without moving their figures.
+  (41 minutes for the clean-clone run of 116b763, on a shared machine).
+  The transient benches with the 1 GHz tone dominate, and `enable` most,
+  because it reads over nearly its whole length.
 - The layout's resistance figures (the layout note's RC confirmation) are
   relative. Magic's contact model differs from the kit's, so they compare
   drawn resistors with one unit drawn alone, not with the model.

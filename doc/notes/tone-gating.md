@@ -142,3 +142,31 @@ as an order of magnitude until the RF hold replaces that sequence. The
 row's figure is the worse of the two events, which at every corner is the
 power-up at 10 to 12.5 dB, and that reading is converged. A run at a
 hundredth of the tolerance was not made.
+
+## Figures that moved
+
+The figures of the clean-clone CI run of commit 116b763 against those of
+c86271c (fixed 20 ps step, default tolerance, tone on throughout), as the
+README gives them. Every figure that moved by more than 0.02 dB is listed.
+The AC and DC figures (attenuation, law and S11 from `sparam`, loop margins,
+mismatch, power, model, replica drop) did not move.
+
+| figure | c86271c, tt | 116b763, tt | c86271c, worst | 116b763, worst |
+|---|---|---|---|---|
+| `main` law error | 0.43 dB | 0.25 dB | 0.50 dB (ss_cold) | 0.29 dB (ss_cold) |
+| attenuation at 0.1 V, -15 dBm, both control steps | 3.26 dB | 3.03 dB | 3.30 dB (ss_cold) | 3.10 dB (ff_hot) |
+| attenuation at 1.0 V, -15 dBm, both control steps | 14.31 dB | 14.51 dB | 14.22 dB (ss_hot) | 14.45 dB (ss_cold) |
+| settling after the step up | 0.009 dB | 0.009 dB | 0.044 dB (ss_hot) | 0.055 dB (ss_hot) |
+| settling after the step down | 0.106 dB | 0.097 dB | 0.133 dB (ss_cold) | 0.121 dB (ss_cold) |
+| IIP3 at 0.1 V | +13.6 dBm | +13.7 dBm | +13.0 dBm (ff_hot) | +13.1 dBm (ff_hot) |
+| IIP3 at 0.55 V | +12.8 dBm | +12.7 dBm | +10.8 dBm (ss_hot) | +10.8 dBm (ss_hot) |
+| IIP3 at 1.0 V | +7.9 dBm | +7.9 dBm | +6.7 dBm (ss_hot) | +6.6 dBm (ss_hot) |
+| excess at power-up or en rising | 12.2 dB | 12.3 dB | 12.4 dB (ss_cold) | 12.5 dB (ss_cold) |
+
+The attenuation readings moved by the solver's former error at the RF gates
+(transient convergence note), and the level before each control step is now
+read after a 0.4 us lead rather than 60 to 100 ns after the tone started.
+The settling figures moved because the level they are taken against moved.
+The two-tone figures moved with their tighter tolerance, by up to 0.1 dB.
+No row crossed its limit, and the tone rows at 0.1 V now have 0.2 dB of
+room.
