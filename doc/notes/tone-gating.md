@@ -51,6 +51,16 @@ or in a gap). Each bench prints the larger difference as `still_db`. In the
 runs at the five corners below it reads at most 0.0035 dB (`main` at
 ff_hot).
 
+The first clean-clone CI run of the gated benches (commit 2185dfe) failed
+`main` at ff_cold on the source check: 0.14 % between the windows that end
+at 2.9 and 3.0 us. The check took the source's amplitude from the resampled
+points, and linear interpolation lowers a tone by a share that depends on
+the solver's step, which there was 90 ps in one window and 108 ps in the
+other. The source is a pure tone wherever it is fully on, so the check now
+fits it on the solver's own points, which give its amplitude exactly. The
+attenuation itself is still read from resampled points, where the loss is
+the same for the source and the output.
+
 ## Against the tone on throughout
 
 Each testbench was rerun with its gate held at 1, at the same settings, at
