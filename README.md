@@ -248,9 +248,10 @@ figure and reason, in `signoff/pending`. While designing, `make sim
 BENCH=main CORNER=tt` runs one testbench at one corner, `make layout`
 redraws the core, `make layout-png` redraws its picture and `make
 layout-rc` repeats the resistance extraction recorded in the layout note.
-CI took 40 minutes 41 seconds on 8 cores in the clean-clone run above,
-most of it in the whole circuit's configuration, which ends with the five
-`enable` runs (the CI time note).
+CI took 26 minutes 5 seconds on 8 cores in a clean-clone run of commit
+5f59cb8 on an idle machine (the run above, on a shared machine, took 40
+minutes 41 seconds), most of it in the whole circuit's configuration, which
+ends with the five `enable` runs (the CI time note).
 
 The transient testbenches with the 1 GHz tone (`main`, the two control
 steps and `enable`) run at reltol 1e-5 under truncation-error control, and

@@ -445,10 +445,11 @@ The picture is under Curves.
   0.72 dB (tt) to 1.03 dB (ss_cold) peak to peak.
 - IIP3 at Vc = 1.0 V is +7.9 dBm at tt and +6.6 dBm at ss_hot, which meets
   the 0 dBm row but misses the +10 dBm stretch row.
-- The CI job runs longer than the specification's aim of 30 minutes
-  (41 minutes for the clean-clone run of 116b763, on a shared machine).
-  The transient benches with the 1 GHz tone dominate, and `enable` most,
-  because it reads over nearly its whole length.
+- CI time depends on the machine: 26 minutes for a clean-clone run of
+  5f59cb8 on an idle 8-core machine, 41 minutes for that of 116b763 on a
+  shared one, against the specification's aim of 30 minutes. The transient
+  benches with the 1 GHz tone dominate, and `enable` most, because it reads
+  over nearly its whole length.
 - The layout's resistance figures (the layout note's RC confirmation) are
   relative. Magic's contact model differs from the kit's, so they compare
   drawn resistors with one unit drawn alone, not with the model.

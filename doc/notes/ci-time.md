@@ -203,4 +203,6 @@ machine. Two record runs at a tenth of the tolerance shared the machine for
 its first 25 minutes. The whole circuit ran on 7 cores and the core and the
 crossings on one. The core and the crossings ended after about 33
 minutes, several minutes before the whole circuit, so the eighth core did
-not lengthen the run.
+not lengthen the run. A second clean-clone run, on commit 5f59cb8 (documents
+changed since 116b763), had the machine to itself and took 26 minutes
+5 seconds, under the specification's aim of 30 minutes.
