@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import rf, tone
+from . import rf, runs, tone
 from .wrdata import MeasureError, read_blocks, vector
 
 RF_FREQUENCY = 1e9
@@ -111,10 +111,7 @@ def tone_start(time, source, threshold=1e-3):
 
 def readings(path, resample=20e-12):
     """Steady attenuation over the last window, and early ones 60 to 80 and 80 to 100 ns after the tone starts."""
-    blocks = read_blocks(path)
-    if len(blocks) != 1:
-        raise MeasureError(f"{path} holds {len(blocks)} runs, one expected")
-    block = blocks[0]
+    block = runs.single(path)
     time, out, source = vector(block, "time"), vector(block, "v(rf_out)"), vector(block, "v(src)")
     if resample:
         _, out = uniform(time, out, resample)
@@ -360,7 +357,6 @@ def quiet_table(out, steps=QUIET_STEPS):
 
 def iip3_table(sources, out, corners=("tt", "ss_hot")):
     """IIP3 of each two-tone bench as signoff ran it, at a tenth and a hundredth of its tolerance, and at a tenth with half its step."""
-    from . import runs
 
     rows = ["| bench | corner | bench settings (dBm) | tenth (dBm) | hundredth (dBm) | tenth, half step (dBm) | CPU tenth / hundredth / half step (s) |",
             "|---|---|---|---|---|---|---|"]

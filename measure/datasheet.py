@@ -5,7 +5,7 @@ import sys
 import numpy as np
 
 from . import cli, rf, tone
-from .runs import RF_FREQUENCY, WINDOW, attenuation_at, envelope, plateau_power, setting, tag
+from .runs import RF_FREQUENCY, WINDOW, attenuation_at, envelope, plateau_power, setting, single, tag
 from .wrdata import MeasureError, read_blocks, vector
 
 BAND = (50e6, 2e9)
@@ -222,10 +222,7 @@ def level(path, drift_limit=0.02):
 
 def power(path, window=100e-9):
     """Supply power at the end of every control plateau, enabled and muted."""
-    blocks = read_blocks(path)
-    if len(blocks) != 1:
-        raise MeasureError(f"{path} holds {len(blocks)} runs, one expected")
-    block = blocks[0]
+    block = single(path)
     time, supply_wave, enable = vector(block, "time"), vector(block, "v(vdd)"), vector(block, "v(en)")
     figures, muted = {}, None
     for control, inside, mean in plateau_power(block, window):

@@ -69,7 +69,7 @@ def envelope(time, out, source, window=WINDOW, step=None, start=None, stop=None,
     return edges + window / 2, np.array(att)
 
 
-def _single(path):
+def single(path):
     blocks = read_blocks(path)
     if len(blocks) != 1:
         raise MeasureError(f"{path} holds {len(blocks)} runs, one expected")
@@ -78,7 +78,7 @@ def _single(path):
 
 def main(path):
     """Worst distance from the law at the end of every control plateau."""
-    block = _single(path)
+    block = single(path)
     levels = waveform.plateaus(vector(block, "time"), vector(block, "v(vc_dac)"))
     figures, worst, moving = {}, 0.0, 0.0
     for start, stop, level in levels:
@@ -106,7 +106,7 @@ def settle(path, delay=1e-6):
     otherwise a slow tail would pass for settled. The level before the step
     and the final value must also each hold within STILL_DB over STILL_GAP.
     """
-    block = _single(path)
+    block = single(path)
     time = vector(block, "time")
     levels = waveform.plateaus(time, vector(block, "v(vc_dac)"))
     start = waveform.step_time(time, vector(block, "v(vc_dac)"))
@@ -203,7 +203,7 @@ def enable(path):
 
 def iip3(path, tone_dbm=-15.0, low=995e6, high=1005e6, window=200e-9):
     """Two-tone IIP3 from the last window of the run, the worse of the two sides."""
-    block = _single(path)
+    block = single(path)
     time, out = vector(block, "time"), vector(block, "v(rf_out)")
     spacing = high - low
     lower_product, upper_product = low - spacing, high + spacing
@@ -232,7 +232,7 @@ def plateau_power(block, window=100e-9):
 def power(path, window=100e-9):
     """Worst supply power over the control plateaus, from the end of each."""
     figures, worst = {}, None
-    for level, _, mean in plateau_power(_single(path), window):
+    for level, _, mean in plateau_power(single(path), window):
         figures[f"power_{tag(level)}_mw"] = mean * 1e3
         worst = mean if worst is None else max(worst, mean)
     figures["power_mw"] = worst * 1e3
