@@ -869,3 +869,10 @@ record runs. Each is listed under the project's own number.
        tolerance before the row is judged.
      - ``enable`` at a tenth of the tolerance in ``make records``; tone
        gating note
+   * - 67
+     - Datasheet: about 0.1 us of hot output, enable timed from a reference
+       present before the supply, and the earlier circuit's ripple figures.
+     - serious
+     - Hot times from the tt enable run, waits counted from the reference,
+       ripple figures withdrawn.
+     - ``enable`` at tt

@@ -168,7 +168,14 @@ enable excess row, which is listed in `signoff/pending`. Three trials to
 remove the excess are recorded in the enable note (`doc/notes/`), and none
 met the row at both slow corners without breaking `main`. Until it is
 fixed, the output passes up to 12.5 dB hot at power-up and 6.5 to 7.4 dB
-hot at en rising, for about 0.1 us, before it settles. The en-rising
+hot at en rising before it settles. Until the bias is up, the cell is a
+pad of about 6 dB at power-up whatever Vc asks for, and in a `signoff sim`
+run of `enable` at tt on commit b10e09b the output stays more than 0.5 dB
+hot until 0.78 us after the supply reaches 90 % and from 1.40 to 1.60 us
+after en rises (±10 ns, the testbench's window step). These times assume
+the 10 uA reference flowing from the start of the supply ramp, as in the
+testbenches, and a PA driver's wait counts from the later of the supply
+reaching 90 % and the reference current arriving. The en-rising
 figure is not converged: at a tenth of the solver tolerance it reads
 2.1 dB at tt, because the loops then start up along another path (tone
 gating note, design review case 66). All three planted
@@ -222,8 +229,9 @@ Vc = 0.91 V, because attenuation there falls by about 0.13 dB at the
 tone raises attenuation by only 0.01 to 0.04 dB. The 0.25 to 0.3 dB that
 the fixed 20 ps step showed there was the solver's error at the RF gates
 (transient convergence note, design review case 54). The datasheet gives
-the figures that users ask for beyond the rows, among them a sensitivity
-to supply ripple near 1 MHz (design review case 30).
+the figures that users ask for beyond the rows, and warns of a sensitivity
+to supply ripple near 1 MHz whose size is not recorded for the present
+circuit (design review case 30).
 
 ## Running
 

@@ -48,7 +48,7 @@ pins in the same order.
 | vss | ground | inout | 0 V | also the substrate |
 | en | digital | input | 0 or vdd | a CMOS gate input. High: working. Low: muted (bridge off, shunt on) and powered down |
 | vc | analog | input | 0.1 to 1.0 V (0 to 1.2 V characterised) | a 400 kohm divider to vss (335 to 467 kohm over corners), 2.49 uA at 1.0 V at tt and at most 3.0 uA. Drive it from a DAC with an output resistance of up to 1 kohm (the testbenches' value) |
-| ibias | analog | input | 10 uA sunk at nominal sheet | a reference current into the pin, from a bandgap voltage over a res_generic_po so that it tracks the arms. The pin sits at 0.88 V at tt and 0.85 to 0.91 V over corners (about 0.18 V muted), and the source needs compliance to about 1 V, because the mirror cascode gates hang on the pin |
+| ibias | analog | input | 10 uA sunk at nominal sheet | a reference current into the pin, from a bandgap voltage over a res_generic_po so that it tracks the arms. The pin sits at 0.88 V at tt and 0.85 to 0.91 V over corners (about 0.18 V muted), and the source needs compliance to about 1 V, because the mirror cascode gates hang on the pin. Every bias current is mirrored from it. The enable and power-up times assume it flowing from the start of the supply ramp, and a PA driver's wait counts from its arrival if it comes later (see Enable) |
 | rf_in | RF | inout | 50 ohm, DC at 0 V | DC-coupled to rf_out through the arms. No DC may be forced on either RF pin |
 | rf_out | RF | inout | 50 ohm, DC at 0 V | the path is reciprocal, so the ports can be swapped |
 
@@ -232,7 +232,8 @@ four other corners. Each section names its runs. Since then OTA_lin has
 grown for offset and the linearity replica is Kelvin-sensed (commit
 c86271c). Those datasheet testbenches were not run again, so their figures
 describe the earlier circuit. The enable and spread figures below are from
-the run of c86271c.
+the run of c86271c, and the times the output runs hot under Enable from a
+run of b10e09b.
 
 ### Enable
 
@@ -242,7 +243,10 @@ Vc = 1.0 V, and en rising in 10 ns with the supply up at Vc = 0.55 V. The
 enable time runs from en crossing half the supply, or from the supply
 reaching 90 %, to the output staying within 0.2 dB of its final value. The
 excess is the largest rise of the output over its final value after that
-point. Run: the clean-clone run of c86271c, extracted core.
+point. The testbench's 10 uA flows into ibias from t = 0, before vdd rises,
+and every time below assumes that. Every bias current is mirrored from
+ibias, so nothing starts until it flows. Run: the clean-clone run of
+c86271c, extracted core.
 
 | corner | power-up time | power-up excess | en time | en excess |
 |---|---|---|---|---|
@@ -252,14 +256,27 @@ point. Run: the clean-clone run of c86271c, extracted core.
 | ff_cold | 0.91 us | 10.0 dB | 1.66 us | 6.7 dB |
 | ff_hot | 0.94 us | 10.7 dB | 1.73 us | 7.0 dB |
 
-The IP is settled within 2.3 us of en or of the supply at every corner, but
-on the way the output is not monotonic. While the bias starts, OTA_lin
-overshoots, the bridge conducts harder than its final value and the shunt
-less, so for about 0.1 us the output is up to 12 dB hotter than asked for.
-The project's own row allows 0.5 dB and is missed. Until this is fixed, the
-PA driver must stay off, or its gain low, for 2.5 us after en rises or the
-supply comes up. The cause and three trials to remove it are recorded in
-the enable note.
+With the reference present from the start, the IP is settled within
+2.3 us of en or of the supply at every corner, but on the way the output is
+not monotonic. Until the bias is up, bridge and shunt are off, so at
+power-up the cell is a pad of about 6 dB, the two arms in series, whatever
+Vc asks for, and at en rising it stays muted. As the bias starts, OTA_lin
+overshoots, and the bridge conducts harder than its final value and the
+shunt less. A `signoff sim` run of `enable` at tt on commit b10e09b
+(extracted core, the testbench's 20 ns windows 10 ns apart, so ±10 ns)
+reads:
+
+| event | final | output more than 0.5 dB over final | largest excess |
+|---|---|---|---|
+| power-up, Vc = 1.0 V | 14.5 dB | from the supply at 90 % until 0.78 us after it: 2.2 dB at first, 6.1 dB (the pad) from 0.10 to 0.44 us, 3.2 dB at 0.59 us | 12.3 dB |
+| en rising, Vc = 0.55 V | 10.7 dB | from 1.40 to 1.60 us after en; before that at or under final, muted at 25.6 dB for the first 0.6 us | 7.4 dB; the en-rising path is not converged (design review case 66) |
+
+These times were not read at the other corners, where the output is within
+0.2 dB of final by the enable time of the table. The project's own row
+allows 0.5 dB and is missed. Until this is fixed, the PA driver must stay
+off, or its gain low, for 2.5 us after the last of en rising, the supply
+reaching 90 % and the reference current arriving. The cause and three
+trials to remove it are recorded in the enable note.
 
 ### Mute
 
@@ -333,34 +350,20 @@ between -15 and 0 dBm.
 
 ### Supply ripple
 
-We looked at 20 mV peak to peak of sine ripple on vdd at 100 kHz and 1 MHz,
-with the attenuation read from a -15 dBm tone over sliding windows and
-fitted by a sine at the ripple frequency. Three runs make the figures:
-
-- `ds_ripple` (tt): 1 MHz ripple, 1 GHz tone, 20 ns windows over two ripple
-  periods.
-- `ds_ripple_slow` (tt and ss_cold): 100 kHz ripple. Three runs of 10 us
-  with a 1 GHz tone would take about 70 minutes on one thread (scaled from
-  `step_up`), so the tone is at 100 MHz, where the path is as flat as at
-  1 GHz, with 200 ns windows.
-- `ds_ripple_check` (five corners): 1 MHz ripple with the 100 MHz tone. At
-  tt it agrees with `ds_ripple` within 0.012 dB at every setting, which
-  justifies the slower tone.
-
-| Vc | 100 kHz, tt | 100 kHz, ss_cold | 1 MHz, tt | 1 MHz, worst corner (100 MHz tone) |
-|---|---|---|---|---|
-| 0.1 V | 0.12 dB | 0.14 dB | 0.72 dB | 1.03 dB (ss_cold) |
-| 0.55 V | 0.05 dB | 0.05 dB | 0.44 dB | 0.51 dB (ss_cold) |
-| 1.0 V | 0.03 dB | 0.03 dB | 0.20 dB | 0.25 dB (ss_cold) |
+The testbenches `ds_ripple`, `ds_ripple_slow` and `ds_ripple_check` read
+the attenuation of a -15 dBm tone under 20 mV peak to peak of sine ripple
+on vdd at 100 kHz and 1 MHz. They ran on the earlier circuit only. The
+present circuit's ripple is larger than the earlier circuit's figures and
+is not recorded, so those figures are withdrawn and a supply filter cannot
+be sized from this datasheet.
 
 The attenuation follows the supply far more at 1 MHz than at DC, where
 ±10 mV moves it by less than 0.002 dB at every corner (`ds_supply`, AC). The
 linearity loop's supply rejection falls as 1/f, and at Vc = 0.1 V the bridge
 gate follows vdd with a gain of 1.0 at 100 kHz and 6.8 at 1 MHz (`ds_psrr`,
-AC from vdd, tt). The cause is recorded in the note on supply ripple. The
-supply of the IP should therefore be kept quiet between about 100 kHz and a
-few MHz. At Vc = 0.1 V and 1 MHz, each mV of supply ripple gives about
-0.036 dB (tt) to 0.05 dB (ss_cold) of attenuation ripple, both peak to peak.
+AC from vdd, tt), both runs of the earlier circuit too. The cause is
+recorded in the note on supply ripple. The supply of the IP should
+therefore be kept quiet between about 100 kHz and a few MHz.
 
 ### Power
 
@@ -441,8 +444,9 @@ The picture is under Curves.
   shows to read 0.2 dB off at -15 dBm, and were not rerun. The
   power table should be calibrated at the level it is used at.
 - Supply ripple. Between about 100 kHz and a few MHz the bridge gate follows
-  vdd, so 20 mV peak to peak at 1 MHz moves the attenuation at Vc = 0.1 V by
-  0.72 dB (tt) to 1.03 dB (ss_cold) peak to peak.
+  vdd, most at Vc = 0.1 V, so ripple there moves the attenuation. The
+  present circuit's ripple is larger than the earlier circuit's figures and
+  is not recorded (see Supply ripple).
 - IIP3 at Vc = 1.0 V is +7.9 dBm at tt and +6.6 dBm at ss_hot, which meets
   the 0 dBm row but misses the +10 dBm stretch row.
 - CI time depends on the machine: 26 minutes for a clean-clone run of
@@ -456,10 +460,15 @@ The picture is under Curves.
 - Only the core (RF path and replicas) is drawn. The OTAs, the bias cell and
   the control cell are schematics with estimated wire loads, so their
   parasitics, the area of the IP and its pin placement are still open.
-- Enable and power-up are not glitch-free. While the bias starts, the
-  output passes up to 12 dB over its final value at power-up and up to
-  7 dB at en rising, for about 0.1 us (see Enable). A PA driver behind the
-  IP must stay off, or its own gain low, until the enable time has passed.
+- Enable and power-up are not glitch-free. Until the bias is up, the cell
+  is a pad of about 6 dB at power-up whatever Vc asks for. At tt the output
+  stays more than 0.5 dB over its final value until 0.78 us after the
+  supply reaches 90 % (up to 12 dB over), and from 1.40 to 1.60 us after en
+  rises (up to 7 dB over, not converged; see Enable). These times assume
+  the reference current flowing from the start of the supply ramp. A PA
+  driver behind the IP must stay off, or its own gain low, until the enable
+  time has passed, counted from the last of en rising, the supply reaching
+  90 % and the reference current arriving.
 - A control step from 0.1 to 1.0 V first makes the output about 1 dB
   hotter for about 60 ns before the attenuation rises (see Curves).
 
@@ -491,9 +500,9 @@ extraction (`make layout`) must be included too, as the testbenches do.
 | vdd, vss | the transceiver's 1.8 V analog supply and its ground |
 | en | a CMOS logic level from the transceiver's control |
 | vc | the power-control DAC, 0.1 to 1.0 V, source resistance up to 1 kohm |
-| ibias | 10 uA sunk from a bandgap voltage over a res_generic_po of the same sheet as the arms |
+| ibias | 10 uA sunk from a bandgap voltage over a res_generic_po of the same sheet as the arms, flowing from the start of the supply ramp; the enable and power-up times assume it, and with a later reference the PA driver's wait counts from its arrival |
 | rf_in | the 50 ohm stage ahead, DC at 0 V |
-| rf_out | the PA driver's 50 ohm input, DC at 0 V |
+| rf_out | the PA driver's 50 ohm input, DC at 0 V; keep the driver off for 2.5 us after the last of en rising, the supply reaching 90 % and the reference current arriving (see Enable) |
 
 To refresh this datasheet after a whole run, `make datasheet` runs the
 datasheet's own testbenches at tt and plots from build/signoff/sesvat (the

@@ -29,4 +29,6 @@ corner at 1 MHz (1.03 dB).
 
 No fix yet. OTA_lin's rejection of its own supply, or a filtered supply for
 OTA_lin and the bias cell, would be the places to start. Until then the
-datasheet asks for a quiet supply and gives the figures.
+datasheet asks for a quiet supply. The figures above are the circuit's
+before OTA_lin grew and the replica was Kelvin-sensed; the present circuit
+moves more, is not recorded, and the datasheet withdrew them.
