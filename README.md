@@ -169,13 +169,14 @@ remove the excess are recorded in the enable note (`doc/notes/`), and none
 met the row at both slow corners without breaking `main`. Until it is
 fixed, the output passes up to 12.5 dB hot at power-up and 6.5 to 7.4 dB
 hot at en rising before it settles. Until the bias is up, the cell is a
-pad of about 6 dB at power-up whatever Vc asks for, and in a `signoff sim`
-run of `enable` at tt on commit b10e09b the output stays more than 0.5 dB
-hot until 0.78 us after the supply reaches 90 % and from 1.40 to 1.60 us
-after en rises (±10 ns, the testbench's window step). These times assume
-the 10 uA reference flowing from the start of the supply ramp, as in the
-testbenches, and a PA driver's wait counts from the later of the supply
-reaching 90 % and the reference current arriving. The en-rising
+pad of about 6 dB at power-up whatever Vc asks for. In the clean-clone run
+of `.ci/run` on commit 8c7d71b, read on the `enable` testbench's windows
+(±10 ns), the output stays more than 0.5 dB hot until 0.28 us (ff_cold) to
+1.44 us (ss_cold) after the supply reaches 90 %, 0.78 us at tt, and at en
+rising for 0.14 to 0.47 us, ending 1.36 to 1.88 us after en. These times
+assume the 10 uA reference flowing from the start of the supply ramp, as
+in the testbenches, and a PA driver's wait counts from the later of the
+supply reaching 90 % and the reference current arriving. The en-rising
 figure is not converged: at a tenth of the solver tolerance it reads
 2.1 dB at tt, because the loops then start up along another path (tone
 gating note, design review case 66). All three planted

@@ -232,8 +232,8 @@ four other corners. Each section names its runs. Since then OTA_lin has
 grown for offset and the linearity replica is Kelvin-sensed (commit
 c86271c). Those datasheet testbenches were not run again, so their figures
 describe the earlier circuit. The enable and spread figures below are from
-the run of c86271c, and the times the output runs hot under Enable from a
-run of b10e09b.
+the run of c86271c, and the times the output runs hot under Enable from
+runs of b10e09b and 8c7d71b.
 
 ### Enable
 
@@ -271,12 +271,16 @@ reads:
 | power-up, Vc = 1.0 V | 14.5 dB | from the supply at 90 % until 0.78 us after it: 2.2 dB at first, 6.1 dB (the pad) from 0.10 to 0.44 us, 3.2 dB at 0.59 us | 12.3 dB |
 | en rising, Vc = 0.55 V | 10.7 dB | from 1.40 to 1.60 us after en; before that at or under final, muted at 25.6 dB for the first 0.6 us | 7.4 dB; the en-rising path is not converged (design review case 66) |
 
-These times were not read at the other corners, where the output is within
-0.2 dB of final by the enable time of the table. The project's own row
-allows 0.5 dB and is missed. Until this is fixed, the PA driver must stay
-off, or its gain low, for 2.5 us after the last of en rising, the supply
-reaching 90 % and the reference current arriving. The cause and three
-trials to remove it are recorded in the enable note.
+Read the same way from the clean-clone run of `.ci/run` on commit 8c7d71b
+(extracted core; its tt reading is the one above), the output at the five
+corners is more than 0.5 dB over final until 0.28 us (ff_cold) to 1.44 us
+(ss_cold) after the supply reaches 90 %, and after en rises for 0.14 to
+0.47 us, ending 1.36 us (ff_cold) to 1.88 us (ss_hot) after en. The
+project's own row allows
+0.5 dB and is missed. Until this is fixed, the PA driver must stay off, or
+its gain low, for 2.5 us after the last of en rising, the supply reaching
+90 % and the reference current arriving. The cause and three trials to
+remove it are recorded in the enable note.
 
 ### Mute
 
@@ -461,11 +465,12 @@ The picture is under Curves.
   the control cell are schematics with estimated wire loads, so their
   parasitics, the area of the IP and its pin placement are still open.
 - Enable and power-up are not glitch-free. Until the bias is up, the cell
-  is a pad of about 6 dB at power-up whatever Vc asks for. At tt the output
-  stays more than 0.5 dB over its final value until 0.78 us after the
-  supply reaches 90 % (up to 12 dB over), and from 1.40 to 1.60 us after en
-  rises (up to 7 dB over, not converged; see Enable). These times assume
-  the reference current flowing from the start of the supply ramp. A PA
+  is a pad of about 6 dB at power-up whatever Vc asks for. The output stays
+  more than 0.5 dB over its final value until 0.28 us (ff_cold) to 1.44 us
+  (ss_cold) after the supply reaches 90 %, 0.78 us at tt (up to 12.5 dB
+  over), and at en rising for up to 0.47 us, ending up to 1.88 us after en
+  (up to 7.4 dB over, not converged; see Enable). These times assume the
+  reference current flowing from the start of the supply ramp. A PA
   driver behind the IP must stay off, or its own gain low, until the enable
   time has passed, counted from the last of en rising, the supply reaching
   90 % and the reference current arriving.
