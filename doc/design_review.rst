@@ -873,6 +873,6 @@ record runs. Each is listed under the project's own number.
      - Datasheet: about 0.1 us of hot output, enable timed from a reference
        present before the supply, and the earlier circuit's ripple figures.
      - serious
-     - Hot times from the tt enable run, waits counted from the reference,
-       ripple figures withdrawn.
-     - ``enable`` at tt
+     - Hot times from the enable runs at the five corners, waits counted
+       from the reference, ripple figures withdrawn.
+     - ``enable`` at the five corners

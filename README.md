@@ -175,9 +175,9 @@ of `.ci/run` on commit 8c7d71b, read on the `enable` testbench's windows
 1.44 us (ss_cold) after the supply reaches 90 %, 0.78 us at tt, and at en
 rising for 0.14 to 0.47 us, ending 1.36 to 1.88 us after en. These times
 assume the 10 uA reference flowing from the start of the supply ramp, as
-in the testbenches, and a PA driver's wait counts from the later of the
-supply reaching 90 % and the reference current arriving. The en-rising
-figure is not converged: at a tenth of the solver tolerance it reads
+in the testbenches, and a PA driver's wait counts from the last of en
+rising, the supply reaching 90 % and the reference current arriving. The
+en-rising figure is not converged: at a tenth of the solver tolerance it reads
 2.1 dB at tt, because the loops then start up along another path (tone
 gating note, design review case 66). All three planted
 faults were caught in this run: the I_rep mirror and the Vc divider tap by

@@ -276,11 +276,10 @@ Read the same way from the clean-clone run of `.ci/run` on commit 8c7d71b
 corners is more than 0.5 dB over final until 0.28 us (ff_cold) to 1.44 us
 (ss_cold) after the supply reaches 90 %, and after en rises for 0.14 to
 0.47 us, ending 1.36 us (ff_cold) to 1.88 us (ss_hot) after en. The
-project's own row allows
-0.5 dB and is missed. Until this is fixed, the PA driver must stay off, or
-its gain low, for 2.5 us after the last of en rising, the supply reaching
-90 % and the reference current arriving. The cause and three trials to
-remove it are recorded in the enable note.
+project's own row allows 0.5 dB and is missed. Until this is fixed, the PA
+driver must stay off, or its gain low, for 2.5 us after the last of en
+rising, the supply reaching 90 % and the reference current arriving. The
+cause and three trials to remove it are recorded in the enable note.
 
 ### Mute
 
@@ -467,9 +466,9 @@ The picture is under Curves.
 - Enable and power-up are not glitch-free. Until the bias is up, the cell
   is a pad of about 6 dB at power-up whatever Vc asks for. The output stays
   more than 0.5 dB over its final value until 0.28 us (ff_cold) to 1.44 us
-  (ss_cold) after the supply reaches 90 %, 0.78 us at tt (up to 12.5 dB
-  over), and at en rising for up to 0.47 us, ending up to 1.88 us after en
-  (up to 7.4 dB over, not converged; see Enable). These times assume the
+  (ss_cold) after the supply reaches 90 % (0.78 us at tt), up to 12.5 dB
+  over, and at en rising for up to 0.47 us, ending up to 1.88 us after en,
+  up to 7.4 dB over (not converged; see Enable). These times assume the
   reference current flowing from the start of the supply ramp. A PA
   driver behind the IP must stay off, or its own gain low, until the enable
   time has passed, counted from the last of en rising, the supply reaching
